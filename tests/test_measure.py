@@ -1,0 +1,38 @@
+"""The benches' own measurements against signals whose answers are known."""
+
+import subprocess
+from pathlib import Path
+
+import pytest
+
+import spicerun
+
+CASES = Path(__file__).resolve().parent / "cases"
+
+
+def simulate(name):
+    done = subprocess.run(["ngspice", "-b", name], cwd=CASES, capture_output=True, text=True, check=True)
+    return spicerun.figures(done.stdout)
+
+
+def test_step_down_known_answer():
+    values = simulate("step_down_known.sp")
+    assert values["efficiency_pct"] == pytest.approx(60.0, rel=1e-3)
+    assert values["vx1_ratio_pct"] == pytest.approx(90.0, rel=1e-3)
+    assert values["ibat_ua"] == pytest.approx(2.5, rel=1e-3)
+    assert values["f_khz"] == pytest.approx(1000.0, rel=1e-3)
+    assert values["periods"] >= 8
+    assert values["drop_loss_uw"] == pytest.approx(10 * 4.0 / 6 - 6.0, rel=1e-3)
+    assert values["overhead_loss_uw"] == pytest.approx(10.0 - 10 * 4.0 / 6, rel=1e-3)
+
+
+def test_step_down_spans_are_each_pair_of_rungs():
+    values = simulate("step_down_known.sp")
+    spans = [values[f"span{k}_v"] for k in range(2, 7)]
+    assert spans == pytest.approx([1.2, 1.3, 1.5, 1.5, 1.3], abs=1e-6)
+
+
+def test_step_down_without_clock_gives_no_figure():
+    values = simulate("step_down_no_clock.sp")
+    assert "efficiency_pct" not in values
+    assert "vx1_mean_v" not in values

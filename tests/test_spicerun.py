@@ -1,0 +1,55 @@
+"""Netlist assembly, figure parsing and the code search."""
+
+from pathlib import Path
+
+import pytest
+
+import search
+import spicerun
+
+
+def test_figures_reads_numbers_and_skips_other_lines():
+    text = "eff = 52.5\nnoise line\nvx1 = -1.5e-3\nbad = abc\n  f_khz = 450\n"
+    assert spicerun.figures(text) == {"eff": 52.5, "vx1": -1.5e-3, "f_khz": 450.0}
+
+
+def test_flatten_reads_includes_and_leaves_out_known_cells(tmp_path):
+    (tmp_path / "cell.sp").write_text(".subckt cell a b\nr1 a b 1\n.ends cell\n")
+    (tmp_path / "top.sp").write_text(
+        "* top\n.include cell.sp\n.subckt wrap a b\nx1 a b cell\n.ends wrap\n.subckt cell a b\nr9 a b 9\n.ends\nr2 a 0 $ROOT\n")
+    kept = spicerun.flatten(tmp_path / "top.sp", known=frozenset({"cell"}))
+    assert ".subckt wrap" in kept
+    assert "r1 a b" not in kept and "r9 a b" not in kept
+    assert str(spicerun.ROOT) in kept
+    whole = spicerun.flatten(tmp_path / "top.sp")
+    assert "r1 a b" in whole and "r9 a b" in whole
+
+
+def test_flatten_fails_on_missing_include(tmp_path):
+    (tmp_path / "top.sp").write_text("* top\n.include nowhere.sp\n")
+    with pytest.raises(spicerun.SimulationError):
+        spicerun.flatten(tmp_path / "top.sp")
+
+
+def test_run_fails_when_a_figure_is_missing(tmp_path):
+    deck = "missing figure\nr1 a 0 1k\nv1 a 0 1\n.control\nop\necho \"present = 1\"\n.endc\n.end\n"
+    assert spicerun.run(deck, tmp_path, "one", ["present"]) == {"present": 1.0}
+    with pytest.raises(spicerun.SimulationError):
+        spicerun.run(deck, tmp_path, "two", ["present", "absent"])
+
+
+def test_run_fails_on_a_garbled_deck(tmp_path):
+    with pytest.raises(spicerun.SimulationError):
+        spicerun.run("garbled\nq1 a b\n.control\nop\n.endc\n.end\n", tmp_path, "bad", ["x"])
+
+
+@pytest.mark.parametrize("results, expected", [
+    ({9: 50.0}, 10),
+    ({9: 50.0, 10: 52.0}, 11),
+    ({9: 52.0, 10: 50.0}, 8),
+    ({8: 49.0, 9: 52.0, 10: 50.0}, None),
+    ({15: 40.0}, 14),
+    ({0: 40.0, 1: 30.0}, None),
+])
+def test_next_code_walks_uphill_in_both_orders(results, expected):
+    assert search.next_code(results) == expected
