@@ -1,0 +1,297 @@
+column bench, one column on CK at 2 MHz
+
+.param vr={vdd/6}
+.param kf=1
+.param kr=1
+.param rt=1e12
+.param per=500n
+.csparam vr={vr}
+.csparam per={per}
+.option reltol=1e-4
+
+* rungs
+v1 s1 0 {vr}
+v2 s2 0 {2*vr}
+v3 s3 0 {3*vr}
+v4 s4 0 {4*vr}
+v5 s5 0 {5*vr}
+v6 s6 0 {6*vr}
+r1 s1 x1 {10*kr}
+r2 s2 x2 {10*kr}
+r3 s3 x3 {10*kr}
+r4 s4 x4 {10*kr}
+r5 s5 x5 {10*kr}
+r6 s6 x6 {10*kr}
+xd0 x1 0 sky130_fd_pr__cap_mim_m3_1 w={kr*288.81} l={kr*288.81}
+xd1 x2 x1 sky130_fd_pr__cap_mim_m3_1 w={kr*288.81} l={kr*288.81}
+xd2 x3 x2 sky130_fd_pr__cap_mim_m3_1 w={kr*288.81} l={kr*288.81}
+xd3 x4 x3 sky130_fd_pr__cap_mim_m3_1 w={kr*288.81} l={kr*288.81}
+xd4 x5 x4 sky130_fd_pr__cap_mim_m3_1 w={kr*288.81} l={kr*288.81}
+xd5 x6 x5 sky130_fd_pr__cap_mim_m3_1 w={kr*288.81} l={kr*288.81}
+
+* flying capacitors, scaled by kf, with estimated bottom-plate capacitance
+xf0 f1 f0 sky130_fd_pr__cap_mim_m3_1 w={kf*288.81} l={kf*288.81}
+xf1 f2 f1 sky130_fd_pr__cap_mim_m3_1 w={kf*257.73} l={kf*257.73}
+xf2 f3 f2 sky130_fd_pr__cap_mim_m3_1 w={kf*223.46} l={kf*223.46}
+xf3 f4 f3 sky130_fd_pr__cap_mim_m3_1 w={kf*182.88} l={kf*182.88}
+xf4 f5 f4 sky130_fd_pr__cap_mim_m3_1 w={kf*128.3} l={kf*128.3}
+cb0 f0 0 {kf*kf*1.67p}
+cb1 f1 0 {kf*kf*1.33p}
+cb2 f2 0 {kf*kf*1.0p}
+cb3 f3 0 {kf*kf*0.67p}
+cb4 f4 0 {kf*kf*0.33p}
+
+* on-resistance test loads, mid-rung sources
+vt0 t0 0 {0.5*vr}
+vt1 t1 0 {1.5*vr}
+vt2 t2 0 {2.5*vr}
+vt3 t3 0 {3.5*vr}
+vt4 t4 0 {4.5*vr}
+vt5 t5 0 {5.5*vr}
+rt0 t0 f0 {rt/3}
+rt1 t1 f1 {rt}
+rt2 t2 f2 {rt}
+rt3 t3 f3 {rt}
+rt4 t4 f4 {rt}
+rt5 t5 f5 {rt}
+
+* clock in R0 levels with 3 ns edges behind 2 kohm, standing in for the ring's
+* buffer. a sky130_fd_sc_hd inverter on X1 cannot be used: its hvt pull-up does
+* not lift CK from a 0.52 V rung at ss and 0 C.
+vp p 0 pulse(0 {vr} 100n 3n 3n {per/2-3n} {per})
+rp p ck 2k
+cwck ck 0 10f
+
+xcol 0 x1 x2 x3 x4 x5 x6 f0 f1 f2 f3 f4 f5 ck column
+
+* converter latches start in the state of CK low
+.ic v(xcol.xs0.xcc.u)={vr} v(xcol.xs1.q)={3*vr} v(xcol.xs2.q)={4*vr} v(xcol.xs3.q)={5*vr} v(xcol.xs4.q)={6*vr}
+
+.control
+* run 1, flying capacitors in: dead margins and shoot-through in period 2
+save x1 x2 x3 x4 x5 x6 xcol.xs0.gl xcol.xs1.pn xcol.xs2.pn xcol.xs3.pn xcol.xs4.pn xcol.xs4.g5 xcol.xs0.g0 xcol.xs0.pp xcol.xs1.pp xcol.xs2.pp xcol.xs3.pp xcol.xs4.pp
+save @m.xcol.xs0.xsl0.msky130_fd_pr__nfet_01v8[id] @m.xcol.xs1.xsl.msky130_fd_pr__nfet_01v8[id] @m.xcol.xs2.xsl.msky130_fd_pr__nfet_01v8[id] @m.xcol.xs3.xsl.msky130_fd_pr__nfet_01v8[id] @m.xcol.xs4.xsl.msky130_fd_pr__nfet_01v8[id] @m.xcol.xs4.xsl5.msky130_fd_pr__nfet_01v8_lvt[id]
+save @m.xcol.xs0.xsh0.msky130_fd_pr__pfet_01v8[id] @m.xcol.xs0.xsh1.msky130_fd_pr__pfet_01v8[id] @m.xcol.xs1.xsh.msky130_fd_pr__pfet_01v8[id] @m.xcol.xs2.xsh.msky130_fd_pr__pfet_01v8[id] @m.xcol.xs3.xsh.msky130_fd_pr__pfet_01v8[id] @m.xcol.xs4.xsh.msky130_fd_pr__pfet_01v8[id]
+tran 1n 1.15u
+let trise = 100n + per
+let tfall = trise + per/2
+let tend = trise + per
+
+* gate drive beyond 0.4 V counts as on
+let osl0 = v(xcol.xs0.gl) - 0.4
+let osl1 = v(xcol.xs1.pn) - v(x1) - 0.4
+let osl2 = v(xcol.xs2.pn) - v(x2) - 0.4
+let osl3 = v(xcol.xs3.pn) - v(x3) - 0.4
+let osl4 = v(xcol.xs4.pn) - v(x4) - 0.4
+let osl5 = v(xcol.xs4.g5) - v(x5) - 0.4
+let osh0 = v(x1) - v(xcol.xs0.g0) - 0.4
+let osh1 = v(x2) - v(xcol.xs0.pp) - 0.4
+let osh2 = v(x3) - v(xcol.xs1.pp) - 0.4
+let osh3 = v(x4) - v(xcol.xs2.pp) - 0.4
+let osh4 = v(x5) - v(xcol.xs3.pp) - 0.4
+let osh5 = v(x6) - v(xcol.xs4.pp) - 0.4
+let isl0 = abs(@m.xcol.xs0.xsl0.msky130_fd_pr__nfet_01v8[id])
+let isl1 = abs(@m.xcol.xs1.xsl.msky130_fd_pr__nfet_01v8[id])
+let isl2 = abs(@m.xcol.xs2.xsl.msky130_fd_pr__nfet_01v8[id])
+let isl3 = abs(@m.xcol.xs3.xsl.msky130_fd_pr__nfet_01v8[id])
+let isl4 = abs(@m.xcol.xs4.xsl.msky130_fd_pr__nfet_01v8[id])
+let isl5 = abs(@m.xcol.xs4.xsl5.msky130_fd_pr__nfet_01v8_lvt[id])
+let ish0 = abs(@m.xcol.xs0.xsh0.msky130_fd_pr__pfet_01v8[id])
+let ish1 = abs(@m.xcol.xs0.xsh1.msky130_fd_pr__pfet_01v8[id])
+let ish2 = abs(@m.xcol.xs1.xsh.msky130_fd_pr__pfet_01v8[id])
+let ish3 = abs(@m.xcol.xs2.xsh.msky130_fd_pr__pfet_01v8[id])
+let ish4 = abs(@m.xcol.xs3.xsh.msky130_fd_pr__pfet_01v8[id])
+let ish5 = abs(@m.xcol.xs4.xsh.msky130_fd_pr__pfet_01v8[id])
+
+let bad = 0
+foreach k 0 1 2 3 4 5
+  let slon$k = 1
+  let sloff$k = 1
+  let shon$k = 1
+  let shoff$k = 1
+  meas tran slon$k when osl$k=0 rise=1 from=$&trise to=$&tfall
+  meas tran shoff$k when osh$k=0 fall=1 from=$&trise to=$&tfall
+  meas tran sloff$k when osl$k=0 fall=1 from=$&tfall to=$&tend
+  meas tran shon$k when osh$k=0 rise=1 from=$&tfall to=$&tend
+  if slon$k > 0.5
+    let bad = 1
+  end
+  if sloff$k > 0.5
+    let bad = 1
+  end
+  if shon$k > 0.5
+    let bad = 1
+  end
+  if shoff$k > 0.5
+    let bad = 1
+  end
+end
+
+* margins: SLk with SHk, and SHk with SLk+1, on both edges
+let margin = 1
+foreach k 0 1 2 3 4 5
+  let m = slon$k - shoff$k
+  if m < margin
+    let margin = m
+  end
+  let m = shon$k - sloff$k
+  if m < margin
+    let margin = m
+  end
+end
+foreach k 0 1 2 3 4
+  let j = $k + 1
+  let m = slon$&j - shoff$k
+  if m < margin
+    let margin = m
+  end
+  let m = shon$k - sloff$&j
+  if m < margin
+    let margin = m
+  end
+end
+
+* the same over every SL and SH of the column
+let margin_all = 1
+foreach a 0 1 2 3 4 5
+  foreach b 0 1 2 3 4 5
+    let m = slon$a - shoff$b
+    if m < margin_all
+      let margin_all = m
+    end
+    let m = shon$b - sloff$a
+    if m < margin_all
+      let margin_all = m
+    end
+  end
+end
+
+* shoot-through: charge carried by an SL and an SH at once, the integral of
+* the smaller of their two currents over both switching windows of the period
+* (from the CK edge until the last gate of the column has crossed, plus 1 ns),
+* largest over every SL and SH pair. outside the windows the only such charge
+* is off-state leakage. the rungs are stiff sources, so during a window the
+* switches otherwise carry only parasitic charge one at a time.
+let wrise = trise
+let wfall = tfall
+foreach k 0 1 2 3 4 5
+  if slon$k > wrise
+    let wrise = slon$k
+  end
+  if shoff$k > wrise
+    let wrise = shoff$k
+  end
+  if sloff$k > wfall
+    let wfall = sloff$k
+  end
+  if shon$k > wfall
+    let wfall = shon$k
+  end
+end
+let wrise = wrise + 1n
+let wfall = wfall + 1n
+let shoot = 0
+foreach a 0 1 2 3 4 5
+  foreach b 0 1 2 3 4 5
+    let both = (isl$a + ish$b - abs(isl$a - ish$b))/2
+    let qr = 1
+    let qf = 1
+    meas tran qr integ both from=$&trise to=$&wrise
+    meas tran qf integ both from=$&tfall to=$&wfall
+    if qr + qf > shoot
+      let shoot = qr + qf
+    end
+  end
+end
+if bad < 0.5
+  let dm = margin*1e9
+  let dma = margin_all*1e9
+  let sfc = shoot*1e15
+  echo "dead_margin_ns = $&dm"
+  echo "dead_margin_all_ns = $&dma"
+  echo "shoot_fc = $&sfc"
+end
+
+* run 2, flying and decoupling capacitors and rung resistors removed: the rung
+* sources then supply only the converters, drivers, bootstraps and switch
+* gates (and the switch junctions on the flying nodes). energy is the sum of
+* V*I over the six rung sources, averaged over two whole periods after
+* settling. CK comes from its own source and is not counted.
+alterparam kf=1e-4
+alterparam kr=1e-4
+reset
+save s1 s2 s3 s4 s5 s6 v1#branch v2#branch v3#branch v4#branch v5#branch v6#branch
+tran 1n 1.25u
+let pwr = -(v(s1)*i(v1) + v(s2)*i(v2) + v(s3)*i(v3) + v(s4)*i(v4) + v(s5)*i(v5) + v(s6)*i(v6))
+let e0 = 100n + per - 20n
+let e1 = e0 + 2*per
+let etot = 1
+meas tran etot integ pwr from=$&e0 to=$&e1
+let epj = etot/2*1e12
+if etot < 0.99
+  echo "driver_energy_pj = $&epj"
+end
+
+* run 3, on-resistance: each flying node is pulled toward its mid-rung source
+* and the drop across the closed switch is averaged over the second half of
+* each phase in period 2, after the slow turn-on at ss and 0 C
+alterparam rt=30e3
+reset
+save x1 x2 x3 x4 x5 x6 f0 f1 f2 f3 f4 f5 t0 t1 t2 t3 t4 t5
+tran 1n 1.2u
+let w0 = 100n + per + per/4
+let w1 = w0 + per/5
+let w2 = w0 + per/2
+let w3 = w1 + per/2
+let rsum = 0
+let bad3 = 0
+foreach k 0 1 2 3 4 5
+  let j = $k + 1
+  if $k = 0
+    let vlo = 0*f0
+    let rtk = 10e3
+  else
+    let vlo = v(x$k)
+    let rtk = 30e3
+  end
+  let dl = v(f$k) - vlo
+  let il = (v(t$k) - v(f$k))/rtk
+  let dh = v(x$&j) - v(f$k)
+  let ih = (v(f$k) - v(t$k))/rtk
+  let adl = 0
+  let ail = -1
+  let adh = 0
+  let aih = -1
+  meas tran adl avg dl from=$&w0 to=$&w1
+  meas tran ail avg il from=$&w0 to=$&w1
+  meas tran adh avg dh from=$&w2 to=$&w3
+  meas tran aih avg ih from=$&w2 to=$&w3
+  if ail <= 0
+    let bad3 = 1
+    let ail = 1
+  end
+  if aih <= 0
+    let bad3 = 1
+    let aih = 1
+  end
+  let rl$k = adl/ail
+  let rh$k = adh/aih
+  if $k = 0
+    let rsum = rsum + 25*(rl0 + rh0)
+  else
+    let rsum = rsum + rl$k + rh$k
+  end
+end
+let fsl = rsum/144
+if bad3 < 0.5
+  foreach k 0 1 2 3 4 5
+    let rl = rl$k
+    let rh = rh$k
+    echo "ron_sl$k = $&rl"
+    echo "ron_sh$k = $&rh"
+  end
+  echo "sh0_ron_ohm = $&rh0"
+  echo "fsl_ohm = $&fsl"
+end
+.endc
+.end
