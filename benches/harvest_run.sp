@@ -12,7 +12,7 @@ rcell cell_s VX1 8k
 vrst RSTN_S 0 pwl(0 0 0.2u 0 0.25u {vd0})
 
 .save v(VX1) v(xpmu.ck) i(vbat) i(vcell)
-.tran 10n {tstop} uic
+.tran 10n {tstop}
 
 .include measure_harvest.sp
 .end

@@ -9,7 +9,7 @@ rbat bat_s VBAT 20
 vrst RSTN_S 0 pwl(0 0 0.2u 0 0.25u {vd0})
 
 .save v(VX1) v(xpmu.ck) i(vbat)
-.tran 1u 8m uic
+.tran 1u 80m
 
 .control
 run

@@ -10,7 +10,7 @@ vrst RSTN_S 0 pwl(0 0 0.2u 0 0.25u {vd0})
 iload VX1 0 pwl(0 0 20u 0 20.1u 10u)
 
 .save v(VX1) v(xpmu.ck)
-.tran 10n 200u uic
+.tran 10n 200u
 
 .control
 run

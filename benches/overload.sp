@@ -13,7 +13,7 @@ xgate VX1 LOAD_EN LOAD 0 sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8
 rload LOAD 0 20k
 
 .save v(VX1) v(VBAT) v(LOAD_EN) v(xpmu.X2) v(xpmu.X3) v(xpmu.X4) v(xpmu.X5) v(xpmu.XGOOD)
-.tran 10n 120u uic
+.tran 10n 120u
 
 .control
 run

@@ -13,22 +13,23 @@ xgate VX1 LOAD_EN LOAD 0 sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8
 rload LOAD 0 62k
 
 .save v(VX1) v(VBAT) v(LOAD_EN) v(xpmu.X4) v(xpmu.xladder.xa.xs4.pn) v(xpmu.xladder.xa.xs4.pp)
-.tran 10n 350u uic
+.tran 10n 280u
 
 .control
 run
 meas tran t_load when v(LOAD_EN)=0.6 rise=1
-* slice 4 of column a switches once its gate drives cross the middle of D4 both ways
+* slice 4 of column a switches once its gate drives cross the middle of D4 both ways; the
+* first 10 us are skipped, where every rail is still within a few hundred millivolts of ground
 let mid4 = (v(VBAT) + v(xpmu.X4))/2
 let pn_over = v(xpmu.xladder.xa.xs4.pn) - mid4
 let pp_over = v(xpmu.xladder.xa.xs4.pp) - mid4
-meas tran t_pn when pn_over=0 rise=1
-meas tran t_pp when pp_over=0 fall=1
+meas tran t_pn when pn_over=0 rise=1 td=10u
+meas tran t_pp when pp_over=0 fall=1 td=10u
 let t_top = t_pn
 if t_pp gt t_pn
   let t_top = t_pp
 end
-meas tran vx1_settled avg v(VX1) from=300u to=350u
+meas tran vx1_settled avg v(VX1) from=270u to=280u
 meas tran vx1_at avg v(VX1) from=248u to=250u
 let load_en_us = 1e6*(t_load - 50u)
 let clock_start_us = 1e6*t_top

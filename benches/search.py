@@ -13,23 +13,23 @@ import spicerun  # noqa: E402
 
 MOST_CODES = 4
 
-# starting code and settling guesses per bench; the ring's codes climb by about 1.5x a step
+# starting code per corner, near 450 khz at each; the ring's codes climb by about 1.4x a step
 BENCHES = {
     "eff": {
         "deck": "eff_run.sp",
         "figure": "efficiency_pct",
-        "start": {"tt": 9, "ss_cold": 10, "ff_hot": 8},
-        "expected": ["efficiency_pct", "vx1_mean_v", "ibat_na", "f_khz", "periods"],
+        "start": {"tt": 9, "ss_cold": 10, "ff_hot": 9},
+        "expected": ["efficiency_pct", "vx1_mean_v", "ibat_ua", "f_khz", "periods"],
     },
     "harvest": {
         "deck": "harvest_run.sp",
         "figure": "ibat_charge_na",
-        "start": {"tt": 9, "ss_cold": 10, "ff_hot": 8},
+        "start": {"tt": 9, "ss_cold": 10, "ff_hot": 9},
         "expected": ["ibat_charge_na", "vx1_mean_v", "f_khz", "periods"],
     },
 }
 
-TSTOP = 120e-6
+TSTOP = 80e-6
 LEAST_PERIODS = 8
 
 

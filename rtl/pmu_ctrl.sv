@@ -1,4 +1,6 @@
-`timescale 1ns/1ps
+// a coarse time precision: the ngspice shim tolerates a step that spice takes back by one
+// precision unit, and spice takes back steps of a few ns near clock edges
+`timescale 10ns/10ns
 
 module pmu_ctrl (
     input  logic       ckd,
@@ -53,7 +55,8 @@ module pmu_ctrl (
     end
 
     // brown-out clock: 2^n periods of CKD per decision
-    // n follows the selected code so that decisions stay between 0.2 and 2 kHz
+    // n follows the selected code so that decisions stay between 0.2 and 2 kHz; the table is set
+    // from the ring's frequency of each code at the typical corner, about 0.6 kHz a decision
     function automatic logic [3:0] code_log2(input logic [3:0] code);
         case (code)
             4'd0:    code_log2 = 4'd0;
@@ -61,17 +64,17 @@ module pmu_ctrl (
             4'd2:    code_log2 = 4'd2;
             4'd3:    code_log2 = 4'd3;
             4'd4:    code_log2 = 4'd4;
-            4'd5:    code_log2 = 4'd5;
-            4'd6:    code_log2 = 4'd6;
-            4'd7:    code_log2 = 4'd7;
-            4'd8:    code_log2 = 4'd8;
-            4'd9:    code_log2 = 4'd8;
-            4'd10:   code_log2 = 4'd9;
-            4'd11:   code_log2 = 4'd9;
-            4'd12:   code_log2 = 4'd10;
-            4'd13:   code_log2 = 4'd10;
-            4'd14:   code_log2 = 4'd11;
-            default: code_log2 = 4'd12;
+            4'd5:    code_log2 = 4'd8;
+            4'd6:    code_log2 = 4'd8;
+            4'd7:    code_log2 = 4'd9;
+            4'd8:    code_log2 = 4'd9;
+            4'd9:    code_log2 = 4'd10;
+            4'd10:   code_log2 = 4'd10;
+            4'd11:   code_log2 = 4'd10;
+            4'd12:   code_log2 = 4'd11;
+            4'd13:   code_log2 = 4'd12;
+            4'd14:   code_log2 = 4'd12;
+            default: code_log2 = 4'd13;
         endcase
     endfunction
 

@@ -2,6 +2,23 @@
 
 Each failure met while designing the first cut, with its cause and the fix that was kept.
 
+## Switch column and gate drivers
+
+| failure | cause | fix |
+|---|---|---|
+| The internal clock node shorted to the port CK. | ngspice names are not case-sensitive, so `ck` and `CK` were one net. | The internal node was renamed. |
+| The converter latch sat at mid-rail, slow and drawing crowbar current. | A coupling ratio of 0.6 could not carry the latch past its trip point. | The coupling capacitor is nine times the node. |
+| The arming latch of the non-overlap generator did not set at ss_cold. | It was set from one side only. | It is set from both sides, with long devices opposing it. |
+| Driver energy read 70 pJ a period. | The kit's p-well to deep n-well diode has a series resistance of about 1 nohm, which turned the rail currents into solver noise. | The tub diodes are left out of the schematic. |
+| A dead-time stage gave almost no delay. | Its long starving device sat on the rail side and dumped its channel charge into the output. | The long device sits on the output side. |
+| SL0 turned on before SH5 turned off, while every adjacent pair had margin. | The dead time covered one slice step, not the climb of the clock up the column. | The dead time covers the whole climb. |
+| A node of the dead-time stage was kicked 0.4 V below its rail, 1.99 V across a device on a 1.57 V span. | A fast fall coupled through the stack. | A MOS capacitor on the node, which was moved to the bottom of the stack. |
+| SH0 leaked about 2 uA at ff_hot. | pfet_01v8_lvt leaks about 120 nA/um at ff and 70 C. | SH0 is a regular pfet_01v8 of 37 um. |
+| SL5 stayed on after a forced offset. | The cross-coupled bootstrap pair held any offset. | One more restoring device, gated from the slice logic. |
+| SL1 and SH1 shorted X1 to X2 during a slow ramp. | PMOS leakage armed the latches before the clock ran. | Long or high-threshold pull-ups, low-threshold pull-downs, and the SH side arms only after the SL side. |
+| One mismatch sample at tt fought for 7 uA and 2.1 pJ a period. | A converter copy did not flip. | 180 fF of coupling and a rebalanced latch. |
+| SH0 on-resistance read high at ss_cold. | The measuring window opened before SH0 was fully on. | The window is the second half of each phase. |
+
 ## Brown-out detector
 
 | failure | cause | fix |
