@@ -16,7 +16,31 @@ GND=X0 ──┤      ▲ CK            ▲ CKN                 │ SEL   ▲ CK
 
 ## Results
 
-RESULTS_TABLE
+All figures are from the schematic (no block is drawn yet), made by `signoff run signoff/pmu.toml` inside `.ci/run` on a fresh clone of commit afe8e9e on 2026-12-22 (1781 s on 8 cores), and read from its `spec/table.md` and run logs. A row with no figure gave none at one or more corners, and `signoff/pending` gives the reason and the figures that were printed.
+
+| row | limit | worst figure | status |
+|---|---|---|---|
+| main_tt: mean V_X1 over VBAT/6, 4.0 V, 10 uA, top clock, tt | 90% or more | 93.46% (tt) | met |
+| main: the same at every corner | 90% or more | no figure at ss_cold and ff_hot | open |
+| efficiency: 4.0 V, 10 uA, best code | 50% or more | no figure (57.0% at code 9 at tt before the search stopped) | open |
+| vx1_3v4: mean V_X1, 3.4 V, 10 uA, top clock | 0.50 V or more | no figure | open |
+| harvest: charge into 4.0 V from the fuel cell | 100 nA or more | no figure at ff_hot (382.8 nA tt, 452.5 nA ss_cold) | open |
+| harvest_tt (stretch) | 250 nA or more | 382.8 nA (tt) | met |
+| clock_lowest: code 0, 3.1 and 4.1 V | 2 kHz or lower | no figure at 3.1 V (0.663 kHz tt, 4.1 V) | open |
+| clock_top: code 15, 3.1 and 4.1 V | 1 MHz or higher | no figure at 3.1 V (5.68 MHz tt, 4.1 V) | open |
+| iq: battery current, no load, code 0, tt | 60 nA or less | no figure at 3.1 V (17.7 nA at 4.1 V) | open |
+| bod_trip: 90 mismatch samples | 3.04 to 3.16 V | 3.079 to 3.111 V | met |
+| bod_release: 90 mismatch samples | 3.34 to 3.46 V | 3.384 to 3.414 V | met |
+| ramp: V_X1 error 200 us after the ramp | 10% or less | no figure (LOAD_EN never rises) | open |
+| startup: first switching of slice 4 | 100 us or less | no figure (slice 4 switched at 45.7 us at tt) | open |
+| dead_time: smallest dead-time margin of a column | 0 ns or more | 0.872 ns (ff_hot) | met |
+| driver_energy: one column, per period, tt | 0.5 pJ or less | 0.462 pJ | met |
+| fsl: fast-switching resistance, ss_cold, 3.1 V | 600 ohm or less | 429 ohm | met |
+| xgood_ratio_low and _high: XGOOD threshold over VBAT/6 | 0.55 to 0.75 | 0.631 to 0.660 | met |
+| clock_top_ff: top code at ff_hot | 10 MHz or lower | no figure | open |
+| span: largest two-rung span, best code | 1.8 V or less | no figure (1.64 V at code 9 at tt) | open |
+| divider_ramp: tap excess over DC share in a 50 us ramp | 50 mV or less | not judged (the row lacks its reason) | open |
+| model_agree, logic_bench, logic_reset, flow_setup, flow_hold, flow_route | | not built yet | open |
 
 ## Commands
 
@@ -25,7 +49,13 @@ RESULTS_TABLE
 | `make` | builds the controller and runs the whole circuit at the typical corner (4.0 V battery, 10 uA load, top clock), printing mean V_X1, efficiency and battery current |
 | `make test` | lints and synthesises the controller, and runs the tests of the benches' own measurement code |
 
+Longer runs are make targets outside CI: `make startup-forced` (every clock converter forced by `.ic` into each state, tt), `make overload` (30 uA behind LOAD_EN, tt), `make load-step` (0 to 10 uA at the active code, ss_cold) and `make clock-sweep` (all 16 codes at each corner). None of them has run to completion on this first cut, and `doc/runs` will hold their records.
+
 CI runs `.ci/run`, which installs what it uses, runs `make test`, then `signoff run` on every configuration in `signoff/`, and prints `signoff/pending`.
+
+## Run times
+
+The CI run above took 1781 s on 8 cores, within the 30-minute aim. The main bench (20 us of the whole circuit at about 3 MHz) took 4.5 minutes of one core in a `signoff sim` run at tt before that CI run, about 4 s a clock period. At that cost the ramp bench would need about an hour of one core once the ring runs at the top clock after the ramp (about 840 periods in 280 us), over the 15-minute budget of the longest run, because the whole circuit holds over a thousand kit MOSFETs and every one is evaluated at each step. In the CI run the ramp ended in about 5 minutes, because the clock stalled. CI stops a ramp run at 40 minutes and a code search at 45, so that a run can't take CI past its limit.
 
 ## Sign-off
 
@@ -43,5 +73,7 @@ The project needs the sign-off command `signoff`, which is installed on the proj
 | brown-out detector and XGOOD | `ip/bod.sp` | D0 |
 | mode controller | `rtl/pmu_ctrl.sv` | D0 |
 | top level | `ip/pmu.sp` | all |
+
+The ring sets its fast codes with two relaxation cores and switched MIM banks, and its slow codes with a mirror-starved ring of 8, 16 or 32 stages, where the plan had stage-count select throughout. A small decoder on D0 drives the gates of the X2-gated footers, so X2 reaches only gates.
 
 Whole-circuit benches run the controller in Icarus through ngspice's d_cosim, with its outputs buffered by sky130_fd_sc_hd cells powered from D0. The design review and its coverage are in `doc/design_review.rst`, and the failures met on the way in `doc/failures.md`.

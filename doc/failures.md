@@ -34,3 +34,26 @@ Each failure met while designing the first cut, with its cause and the fix that 
 | 19 nA from X2 at tt and 1.3 uA at ff_hot. | Low-threshold logic pull-ups leaked. | High-threshold pull-ups. |
 | Release spread from 3.378 to 3.408 V at ss_cold over three samples. | The 4/0.35 low-threshold multiplexer switches dominated the offset. | 32/0.7 switches with the body on the source. |
 | The trip search reported a LOW that had never fallen. | The bench counted a transition that was the reset state. | The search requires LOW low at the start of the falling staircase. |
+
+## Ring oscillator
+
+| failure | cause | fix |
+|---|---|---|
+| Plain starved rings did not start at ss_cold. | The ring had a stable operating point. | Relaxation cores for the fast codes. |
+| Ratioed slot nodes stalled at ff_hot. | The off precharge pfet out-leaked a weak footer. | Fixed-strength footers and switched MIM banks. |
+| Core B ran at 12 to 32% duty. | One slot barely recharged in the first hand-over. | A latch hands over between the slots. |
+| An idle core A drew microamps. | Its detectors sat at mid-rail. | X2-gated headers on each core. |
+| Every ss_cold run failed at t = 0. | nfet_01v8 at w = 0.42 um, l = 20 um returns NaN at ss_cold with zero bias. | Segments of l = 12.5 um. |
+| Coarse steps misread the clock by up to 3.5 times. | The relaxation edges are sharp, and the default truncation tolerance stepped over them. | The clock benches run with trtol = 1 and sub-ns steps. |
+| Code 15 stops at V_X1 = 0.465 V at every corner. | Core A parks with both slots precharged and its latch outputs near 0.1 V; moving the R0 decoder to low-threshold devices did not cure it. | Open: this stall is the main cause of the open rows. |
+| Core B runs codes 6 to 8 at 21 to 80% duty and out of order at ss_cold. | Its devices are too small at 0.517 V. | Open. |
+
+## Whole circuit
+
+| failure | cause | fix |
+|---|---|---|
+| Whole-circuit runs took about 3 s a clock period. | Over a thousand kit MOSFETs are evaluated at every Newton iteration. | KLU, device bypass and reltol of 3e-3, checked against the default reltol on 3 us of the main bench (0.1 mV, 0.07 points of efficiency); the controller's static inputs go to the bridges without buffer cells. |
+| The ramp bench stopped with a time reversal in the Icarus shim. | The shim tolerates a step that ngspice takes back by one time unit of the Verilog, and the controller's 1 ps precision gave no room. | The controller's timescale is 10 ns/10 ns. |
+| The ring sat stuck for tens of microseconds after `uic`. | Its cores need a consistent starting state. | Whole-circuit benches start from an operating point with the rungs held by `.ic`. |
+| With the ring of the first cut, V_X1 stays at 0.11 to 0.30 V after the battery ramp and LOAD_EN never rises. | The top code stalls at low V_X1, so the ladder never lifts V_X1 to where the ring runs. | Open, with the ring's code-15 stall. |
+| The efficiency search gave no figure at tt although codes 9 and 10 ran. | Code 8 gave no whole periods, and the search stops at the first code that fails. | Open: the stall of the ring's code 8 in the whole circuit. |
