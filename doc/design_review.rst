@@ -139,4 +139,4 @@ Second review
      - bench column: dead_margin_ns over SLk/SHk and SHk/SLk+1
      - yes, in CI; met at every corner
 
-The runs named "in CI" are those of ``.ci/run`` on a fresh clone of commit afe8e9e on 2026-12-22, whose figures the README lists. The eff and harvest figures of code 9 at tt are from that run's logs.
+The runs named "in CI" are those of ``.ci/run`` on fresh clones of commits afe8e9e and 673d7ae on 2026-12-22, which gave the same figures and whose figures the README lists. The eff and harvest figures of code 9 at tt are from that run's logs.

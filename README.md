@@ -16,7 +16,7 @@ GND=X0 ──┤      ▲ CK            ▲ CKN                 │ SEL   ▲ CK
 
 ## Results
 
-All figures are from the schematic (no block is drawn yet), made by `signoff run signoff/pmu.toml` inside `.ci/run` on a fresh clone of commit afe8e9e on 2026-12-22 (1781 s on 8 cores), and read from its `spec/table.md` and run logs. A row with no figure gave none at one or more corners, and `signoff/pending` gives the reason and the figures that were printed.
+All figures are from the schematic (no block is drawn yet), made by `signoff run signoff/pmu.toml` inside `.ci/run` on a fresh clone of commit 673d7ae on 2026-12-22 (1212 s on 8 cores), and read from its `spec/table.md` and run logs. An earlier CI run of commit afe8e9e, with the same circuits and benches, gave the same figures. A row with no figure gave none at one or more corners, and `signoff/pending` gives the reason and the figures that were printed.
 
 | row | limit | worst figure | status |
 |---|---|---|---|
@@ -55,7 +55,22 @@ CI runs `.ci/run`, which installs what it uses, runs `make test`, then `signoff 
 
 ## Run times
 
-The CI run above took 1781 s on 8 cores, within the 30-minute aim. The main bench (20 us of the whole circuit at about 3 MHz) took 4.5 minutes of one core in a `signoff sim` run at tt before that CI run, about 4 s a clock period. At that cost the ramp bench would need about an hour of one core once the ring runs at the top clock after the ramp (about 840 periods in 280 us), over the 15-minute budget of the longest run, because the whole circuit holds over a thousand kit MOSFETs and every one is evaluated at each step. In the CI run the ramp ended in about 5 minutes, because the clock stalled. CI stops a ramp run at 40 minutes and a code search at 45, so that a run can't take CI past its limit.
+The CI run of commit 673d7ae took 1212 s on 8 cores, within the 30-minute aim. The table gives each bench's runs in that run, timed from the first to the last file written in each run's folder, with eight runs sharing the cores.
+
+| bench | runs | longest run (s) | all runs (s) |
+|---|---|---|---|
+| bod | 90 | 19 | 1387 |
+| clock | 6 | 638 | 1949 |
+| column | 3 | 11 | 33 |
+| droop | 3 | 43 | 120 |
+| eff | 3 | 617 | 824 |
+| harvest | 3 | 734 | 1518 |
+| iq | 2 | 1177 | 2189 |
+| main | 3 | 1205 | 3050 |
+| ramp | 3 | 1179 | 3397 |
+| xgood | 3 | 1 | 3 |
+
+The main bench took 4.5 minutes alone on one core in a `signoff sim` run at tt before these CI runs (20 us at about 3 MHz, about 4 s a clock period). At that cost the ramp bench would need about an hour of one core once the ring runs at the top clock after the ramp (about 840 periods in 280 us), over the 15-minute budget of the longest run, because the whole circuit holds over a thousand kit MOSFETs and every one is evaluated at each step. In the CI runs the ramp's clock stalled after the ramp, so it ended sooner. CI stops a ramp run at 40 minutes and a code search at 45, so that a run can't take CI past its limit. The bod_ramp bench is not run by CI, because its row is refused (see `signoff/pending`).
 
 ## Sign-off
 
