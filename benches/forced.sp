@@ -7,6 +7,7 @@ start-up with every clock converter forced into a given state, settled rungs, 10
 .param even_high = {pattern - 2*floor(pattern/2)}
 .param odd_high = {floor((pattern + 1)/2) - 2*floor((pattern + 1)/4)}
 .param a0 = {even_high} a1 = {odd_high} a2 = {even_high} a3 = {odd_high} a4 = {even_high}
+.include solver.sp
 .include step_down.sp
 
 * converter states: slice 0 latches between X1 and X2, slice k between Xk and Xk+2

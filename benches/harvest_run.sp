@@ -1,6 +1,7 @@
 harvest into the battery at one clock code, fuel cell on v_x1, settled
 * the search command sets sel, v1_settled and tstop
 .param ovr = 1 awake = 0 act = 15 hrv = 15
+.include solver.sp
 .include pmu_harness.sp
 .include settle.sp
 

@@ -1,5 +1,6 @@
 main function: whole circuit, 10 ua load at the top clock, settled
 .param ovr = 1 sel = 15 awake = 1 act = 15 hrv = 15
 .param v1_settled = {0.96*vdd/6} tstop = 20u
+.include solver.sp
 .include step_down.sp
 .end

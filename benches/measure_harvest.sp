@@ -21,4 +21,5 @@ echo "f_khz = $&f_khz"
 echo "ibat_charge_na = $&ibat_charge_na"
 echo "icell_ua = $&icell_ua"
 echo "vx1_mean_v = $&vx1_avg"
+rusage all
 .endc

@@ -18,6 +18,10 @@ meas tran p_out_avg avg p_out from=$&t_start to=$&t_stop
 meas tran vx1_avg avg v(VX1) from=$&t_start to=$&t_stop
 meas tran ibat_avg avg i(vbat) from=$&t_start to=$&t_stop
 meas tran vbat_avg avg v(VBAT) from=$&t_start to=$&t_stop
+* drift between the two halves of the window, to tell a settled ladder from a sliding one
+let t_half = (t_start + t_stop)/2
+meas tran vx1_early avg v(VX1) from=$&t_start to=$&t_half
+meas tran vx1_late avg v(VX1) from=$&t_half to=$&t_stop
 let span2 = v(xpmu.X2)
 let span3 = v(xpmu.X3) - v(VX1)
 let span4 = v(xpmu.X4) - v(xpmu.X2)
@@ -40,6 +44,8 @@ echo "f_khz = $&f_khz"
 echo "efficiency_pct = $&eff"
 echo "vx1_mean_v = $&vx1_avg"
 echo "vx1_ratio_pct = $&ratio"
+echo "vx1_early_v = $&vx1_early"
+echo "vx1_late_v = $&vx1_late"
 echo "ibat_ua = $&ibat_ua"
 echo "span2_v = $&s2"
 echo "span3_v = $&s3"
@@ -48,4 +54,5 @@ echo "span5_v = $&s5"
 echo "span6_v = $&s6"
 echo "drop_loss_uw = $&drop_loss_uw"
 echo "overhead_loss_uw = $&overhead_loss_uw"
+rusage all
 .endc

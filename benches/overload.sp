@@ -1,6 +1,7 @@
 overload: 30 ua behind load_en from settled rungs in operational, xgood must clear the load
 .param ovr = 0 sel = 15 awake = 1 act = 15 hrv = 15
 .param v1_settled = {vdd/6}
+.include solver.sp
 .include pmu_harness.sp
 .include settle.sp
 
@@ -39,5 +40,6 @@ echo "vx1_min_v = $&vx1_min"
 echo "span6_max_v = $&s6"
 echo "span5_max_v = $&s5"
 echo "recover_us = $&recover_us"
+rusage all
 .endc
 .end

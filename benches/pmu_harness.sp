@@ -3,11 +3,6 @@
 * battery resistance), the load on VX1 and RSTN_S (the reset source, before its resistor)
 .include ../ip/pmu.sp
 
-* solver settings for whole-circuit runs
-* bypass and reltol 3e-3 halve the run time; at the typical corner they moved mean v_x1 by
-* 0.1 mv and efficiency by 0.07 points against the default reltol of 1e-3 over 3 us of main
-.option klu bypass=1 reltol=3e-3
-
 * pin levels
 .param vd0 = {2*vdd/6}
 .param sel3 = {floor(sel/8)} sel2 = {floor(sel/4) - 2*floor(sel/8)}
@@ -24,8 +19,11 @@ xpmu VBAT VX1 0 VREF RSTN RUN AWAKE OVR SEL0 SEL1 SEL2 SEL3
 vref vref_s 0 {vref}
 rref vref_s VREF 10k
 
-* run follows v_x1, as a pin of the r0 domain would
-rrun VX1 RUN 10k
+* run held low through the operating point and raised after 0.2 us, so the ring
+* starts from its run stage and never from its dc point; the high level follows v_x1
+vrunstep run_step 0 pwl(0 0 0.2u 0 0.21u 1)
+brun run_s 0 v = v(VX1)*v(run_step)
+rrun run_s RUN 10k
 
 * static pins from the system, d0 levels behind 1 kohm
 rrst RSTN_S RSTN 1k

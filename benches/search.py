@@ -33,8 +33,14 @@ TSTOP = 80e-6
 LEAST_PERIODS = 8
 
 
+WORST = float("-inf")
+
+
 def next_code(results):
-    """Walk uphill from the best code so far; None once both neighbours are known or worse."""
+    """Walk uphill from the best code so far; None once both neighbours are known or worse.
+
+    A code that gave no clock scores WORST, so the walk goes on past it.
+    """
     best = max(results, key=lambda code: results[code])
     higher, lower = results.get(best + 1), results.get(best - 1)
     if best + 1 <= 15 and higher is None:
@@ -54,7 +60,7 @@ def evaluate(kind, code, vdd, folder):
     text = spicerun.signoff_deck(Path(__file__).parent / settings["deck"], parameters)
     values = spicerun.run(text, folder, f"code{code}", settings["expected"])
     if values["periods"] < LEAST_PERIODS:
-        raise spicerun.SimulationError(f"code {code}: only {values['periods']:g} whole periods after settling")
+        raise spicerun.MissingFigure(f"code {code}: only {values['periods']:g} whole periods after settling")
     return values
 
 
@@ -65,12 +71,23 @@ def main(kind):
     folder = Path(os.environ["SIGNOFF_DIR"])
     code = settings["start"].get(corner, 9)
     figures, results = {}, {}
+    failed = []
     while code is not None and len(results) < MOST_CODES:
-        figures[code] = evaluate(kind, code, vdd, folder)
-        results[code] = figures[code][settings["figure"]]
-        print(f"code {code}: {settings['figure']} {results[code]:.4g} at {figures[code]['f_khz']:.4g} kHz")
+        try:
+            figures[code] = evaluate(kind, code, vdd, folder)
+        except spicerun.MissingFigure as error:
+            failed.append(code)
+            results[code] = WORST
+            print(f"code {code}: no figure, scored as the worst ({error})")
+        else:
+            results[code] = figures[code][settings["figure"]]
+            print(f"code {code}: {settings['figure']} {results[code]:.4g} at {figures[code]['f_khz']:.4g} kHz")
         code = next_code(results)
-    best = max(results, key=lambda one: results[one])
+    print(f"codes tried {len(results)}, codes without a figure {len(failed)}"
+          + (f" ({', '.join(map(str, failed))})" if failed else ""))
+    if not figures:
+        raise spicerun.SimulationError("no code gave a figure")
+    best = max(figures, key=lambda one: results[one])
     chosen = figures[best]
     print(f"{settings['figure']} = {chosen[settings['figure']]:.6g}")
     print(f"best_code = {best}")

@@ -14,6 +14,10 @@ class SimulationError(RuntimeError):
     pass
 
 
+class MissingFigure(SimulationError):
+    """ngspice finished, but a figure that the caller expects was not printed."""
+
+
 def subcircuits(text):
     """Names of the subcircuits that a netlist defines, in lower case."""
     return {name.lower() for name in re.findall(r"(?im)^\s*\.subckt\s+(\S+)", text)}
@@ -77,7 +81,7 @@ def run(deck_text, folder, name, expected):
     values = figures(output)
     missing = [key for key in expected if key not in values]
     if missing:
-        raise SimulationError(f"{deck}: no figure for {', '.join(missing)}" + (f" ({bad[0].strip()})" if bad else ""))
+        raise MissingFigure(f"{deck}: no figure for {', '.join(missing)}" + (f" ({bad[0].strip()})" if bad else ""))
     return values
 
 

@@ -36,3 +36,11 @@ def test_step_down_without_clock_gives_no_figure():
     values = simulate("step_down_no_clock.sp")
     assert "efficiency_pct" not in values
     assert "vx1_mean_v" not in values
+
+
+@pytest.mark.parametrize("case, sign", [("step_down_falling.sp", 1), ("step_down_rising.sp", -1)])
+def test_step_down_drift_follows_the_slope(case, sign):
+    values = simulate(case)
+    # 0.1 V over 30 us, halves of a window of about 8 us lie about 4 us apart
+    drift = values["vx1_early_v"] - values["vx1_late_v"]
+    assert sign * drift == pytest.approx(0.1 / 30e-6 * 4e-6, rel=0.25)

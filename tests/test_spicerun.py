@@ -53,3 +53,45 @@ def test_run_fails_on_a_garbled_deck(tmp_path):
 ])
 def test_next_code_walks_uphill_in_both_orders(results, expected):
     assert search.next_code(results) == expected
+
+
+@pytest.mark.parametrize("results, expected", [
+    ({9: search.WORST}, 10),
+    ({9: search.WORST, 10: search.WORST}, 8),
+    ({9: search.WORST, 10: 55.0}, 11),
+    ({10: 55.0, 11: search.WORST, 9: 57.0}, 8),
+])
+def test_next_code_walks_past_a_code_without_clock(results, expected):
+    assert search.next_code(results) == expected
+
+
+def test_search_scores_a_code_without_clock_as_worst_and_goes_on(monkeypatch, tmp_path, capsys):
+    scores = {9: None, 10: 55.0, 11: 54.0, 8: 53.0}
+
+    def fake_evaluate(kind, code, vdd, folder):
+        if scores[code] is None:
+            raise spicerun.MissingFigure("no clock")
+        return {"efficiency_pct": scores[code], "f_khz": 100.0 * code, "vx1_mean_v": 0.6}
+
+    monkeypatch.setattr(search, "evaluate", fake_evaluate)
+    monkeypatch.setenv("SIGNOFF_CORNER", "tt")
+    monkeypatch.setenv("SIGNOFF_VDD", "4.0")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setitem(search.BENCHES["eff"]["start"], "tt", 9)
+    assert search.main("eff") == 0
+    printed = capsys.readouterr().out
+    assert "efficiency_pct = 55" in printed
+    assert "best_code = 10" in printed
+    assert "codes without a figure 1 (9)" in printed
+
+
+def test_search_fails_when_every_code_fails(monkeypatch, tmp_path):
+    def fake_evaluate(kind, code, vdd, folder):
+        raise spicerun.MissingFigure("no clock")
+
+    monkeypatch.setattr(search, "evaluate", fake_evaluate)
+    monkeypatch.setenv("SIGNOFF_CORNER", "tt")
+    monkeypatch.setenv("SIGNOFF_VDD", "4.0")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    with pytest.raises(spicerun.SimulationError):
+        search.main("eff")
