@@ -14,6 +14,7 @@ from pathlib import Path
 import numpy as np
 
 LOW_VOLTAGE = re.compile(r"_01v8", re.I)
+ANY_DEVICE = re.compile(r"^\s*\d+\s*:\s*m", re.I)
 DEVICE = re.compile(r"^\s*\d+\s*:\s*(m\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s")
 TERMINALS = ("d", "g", "s", "b")
 PAIRS = list(combinations(range(4), 2))
@@ -28,6 +29,8 @@ def devices(listing_text):
     found = {}
     for line in listing_text.splitlines():
         match = DEVICE.match(line)
+        if ANY_DEVICE.match(line) and not match:
+            raise InputError(f"listing: a MOSFET line without four nodes: {line[:120]}")
         if match and LOW_VOLTAGE.search(match[1]):
             found[match[1].lower()] = tuple(node.lower() for node in match.group(2, 3, 4, 5))
     if not found:

@@ -74,3 +74,9 @@ def test_node_missing_from_the_raw_file_fails(run):
     listing, raw = run
     with pytest.raises(device_voltage.InputError):
         check(listing.read_text().replace(" g1 ", " nowhere "), raw)
+
+
+def test_cut_device_line_fails(run):
+    listing, raw = run
+    with pytest.raises(device_voltage.InputError):
+        check(listing.read_text() + "\n    13 : m.xcut.msky130_fd_pr__nfet_01v8 d1 g1\n", raw)
