@@ -8,6 +8,8 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 FIGURE = re.compile(r"^\s*(\w+)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
 FAILURE = re.compile(r"error|failed|singular|timestep too small|aborted", re.I)
+# ngspice goes on after these, so a run that printed one is void
+FATAL = re.compile(r"unable to open|mismatched xspice/co-simulator|^\s*error\b|timestep too small", re.I | re.M)
 
 
 class SimulationError(RuntimeError):
@@ -77,6 +79,10 @@ def run(deck_text, folder, name, expected):
     (folder / f"{name}.log").write_text(output)
     if done.returncode != 0:
         raise SimulationError(f"ngspice exited {done.returncode} on {deck}")
+    fatal = FATAL.search(output)
+    if fatal:
+        line = output[output.rfind("\n", 0, fatal.start()) + 1:].split("\n", 1)[0]
+        raise SimulationError(f"{deck}: {line.strip()}")
     bad = [line for line in output.splitlines() if FAILURE.search(line) and "measure" in line.lower()]
     values = figures(output)
     missing = [key for key in expected if key not in values]

@@ -95,3 +95,11 @@ def test_search_fails_when_every_code_fails(monkeypatch, tmp_path):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     with pytest.raises(spicerun.SimulationError):
         search.main("eff")
+
+
+def test_run_fails_when_the_cosimulator_is_missing(tmp_path):
+    deck = ("cosimulator missing\n.model ctrl d_cosim simulation=\"ivlng\" sim_args=[\"nowhere.vvp\"]\n"
+            "aad [a] [da] bridge\n.model bridge adc_bridge\na1 [da] [db] ctrl\nva a 0 0\n"
+            ".control\nop\necho \"present = 1\"\n.endc\n.end\n")
+    with pytest.raises(spicerun.SimulationError):
+        spicerun.run(deck, tmp_path, "cosim", ["present"])
