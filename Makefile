@@ -3,7 +3,7 @@ PYTHON ?= python3
 BUILD := build
 RUNS := doc/runs
 
-.PHONY: all rtl main test lint signoff pending clean startup-forced overload load-step clock-sweep
+.PHONY: all rtl main test lint signoff pending clean startup-forced overload clock-sweep tolerances harvest-flat overstress-long
 
 all: main
 
@@ -31,20 +31,38 @@ signoff: rtl
 pending:
 	@cat signoff/pending
 
-# longer runs at typical, outside CI; each writes its figures to doc/runs
+CORNERS := tt ss_cold ff_hot
+
+# longer runs outside CI; each writes its figures, failures too, to doc/runs
 startup-forced: rtl
 	mkdir -p $(RUNS)
-	for pattern in 0 1 2 3; do \
-	  signoff sim $(CONFIG) forced --corner tt --at pattern=$$pattern; \
-	done 2>&1 | grep -v "^Not a sign-off" | tee $(RUNS)/startup_forced_tt.txt
+	for corner in $(CORNERS); do for pattern in 0 1 2 3; do \
+	  signoff sim $(CONFIG) forced --corner $$corner --at pattern=$$pattern; \
+	done; done 2>&1 | grep -v "^Not a sign-off" | tee $(RUNS)/startup_forced.txt
 
 overload: rtl
 	mkdir -p $(RUNS)
-	signoff sim $(CONFIG) overload --corner tt 2>&1 | grep -v "^Not a sign-off" | tee $(RUNS)/overload_tt.txt
+	for corner in $(CORNERS); do \
+	  signoff sim $(CONFIG) overload --corner $$corner; \
+	done 2>&1 | grep -v "^Not a sign-off" | tee $(RUNS)/overload.txt
 
-load-step: rtl
+# charge into a flat battery at 3.1 V at every corner
+harvest-flat: rtl
 	mkdir -p $(RUNS)
-	signoff sim $(CONFIG) load_step --corner ss_cold 2>&1 | grep -v "^Not a sign-off" | tee $(RUNS)/load_step_ss_cold.txt
+	for corner in $(CORNERS); do \
+	  signoff sim $(CONFIG) harvest --corner $$corner --at vdd=3.1; \
+	done 2>&1 | grep -v "^Not a sign-off" | tee $(RUNS)/harvest_flat_battery.txt
+
+# main, droop and the ramp at tt under ngspice's default tolerances and under ci's
+tolerances: rtl
+	mkdir -p $(RUNS)
+	{ for bench in main main_default; do \
+	    signoff sim $(CONFIG) $$bench --corner tt; \
+	    signoff sim $(CONFIG) $$bench --corner tt --at vdd=3.4; \
+	  done; \
+	  signoff sim $(CONFIG) ramp --corner tt; \
+	  signoff sim $(CONFIG) ramp_default --corner tt; \
+	} 2>&1 | grep -v "^Not a sign-off" | tee $(RUNS)/tolerances_tt.txt
 
 clock-sweep:
 	mkdir -p $(RUNS)
@@ -54,3 +72,13 @@ clock-sweep:
 
 clean:
 	rm -rf $(BUILD)
+
+# every 1.8 V device of the ramp and of the forced states, outside ci
+overstress-long: rtl
+	mkdir -p $(RUNS)
+	{ for corner in $(CORNERS); do \
+	    signoff sim $(CONFIG) overstress_ramp --corner $$corner; \
+	    for pattern in 0 1 2 3; do \
+	      signoff sim $(CONFIG) overstress_forced --corner $$corner --at pattern=$$pattern; \
+	    done; \
+	  done; } 2>&1 | grep -v "^Not a sign-off" | tee $(RUNS)/overstress_long.txt

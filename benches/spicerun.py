@@ -98,4 +98,6 @@ def signoff_deck(body_path, parameters):
     known = subcircuits(Path(netlist).read_text())
     settings = "\n".join(f".param {key} = {value}" for key, value in parameters.items())
     body = flatten(body_path, known).split("\n", 1)[1]
-    return f"* {Path(body_path).name}\n.include {header}\n.include {netlist}\n{settings}\n{body}\n.end\n"
+    body = re.sub(r"(?im)^\s*\.end\s*$", "", body)
+    # the settings come last, so they override a default that the body gives
+    return f"* {Path(body_path).name}\n.include {header}\n.include {netlist}\n{body}\n{settings}\n.end\n"

@@ -103,3 +103,16 @@ def test_run_fails_when_the_cosimulator_is_missing(tmp_path):
             ".control\nop\necho \"present = 1\"\n.endc\n.end\n")
     with pytest.raises(spicerun.SimulationError):
         spicerun.run(deck, tmp_path, "cosim", ["present"])
+
+
+def test_deck_settings_override_the_body_defaults(tmp_path, monkeypatch):
+    header, netlist = tmp_path / "header.sp", tmp_path / "cells.sp"
+    header.write_text(".param vdd = 4.1\n")
+    netlist.write_text(".subckt cell a\n.ends cell\n")
+    body = tmp_path / "body.sp"
+    body.write_text("body\n.param pattern = 0\nv1 a 0 {pattern + vdd}\nr1 a 0 1k\n"
+                    ".control\nop\nlet va = v(a)\necho \"va = $&va\"\n.endc\n.end\n")
+    monkeypatch.setenv("SIGNOFF_HEADER", str(header))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(netlist))
+    deck = spicerun.signoff_deck(body, {"pattern": 2, "vdd": 3.1})
+    assert spicerun.run(deck, tmp_path, "settings", ["va"])["va"] == pytest.approx(5.1)
