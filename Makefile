@@ -3,7 +3,7 @@ PYTHON ?= python3
 BUILD := build
 RUNS := doc/runs
 
-.PHONY: all rtl main test lint signoff pending clean startup-forced overload clock-sweep tolerances harvest-flat overstress-long
+.PHONY: all rtl main test lint signoff pending clean startup-forced overload clock-sweep tolerances harvest-flat overstress-long crossings
 
 all: main
 
@@ -82,3 +82,11 @@ overstress-long: rtl
 	      signoff sim $(CONFIG) overstress_forced --corner $$corner --at pattern=$$pattern; \
 	    done; \
 	  done; } 2>&1 | grep -v "^Not a sign-off" | tee $(RUNS)/overstress_long.txt
+
+# each block's shortest bench at the crossings of the specification's ranges, outside ci
+CROSSINGS := ss_cold_high ff_hot_low ff_rc_high ss_rc_low
+crossings: rtl
+	mkdir -p $(RUNS)
+	for corner in $(CROSSINGS); do for bench in clock15 ring_bias column bod xgood main; do \
+	  signoff sim signoff/crossings/crossings.toml $$bench --corner $$corner; \
+	done; done 2>&1 | grep -v "^Not a sign-off" | tee $(RUNS)/crossings.txt
