@@ -3,11 +3,19 @@ PYTHON ?= python3
 BUILD := build
 RUNS := doc/runs
 
-.PHONY: all rtl main test lint signoff pending clean startup-forced overload clock-sweep tolerances harvest-flat overstress-long crossings
+.PHONY: all rtl layout main test lint signoff pending clean startup-forced overload clock-sweep tolerances harvest-flat overstress-long crossings
 
 all: main
 
 rtl: $(BUILD)/rtl/pmu_ctrl.vvp
+
+# the layout script needs klayout.db, which the kit's python holds
+LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),/opt/eda/bin/python3)
+
+layout: $(BUILD)/layout/column.gds
+
+$(BUILD)/layout/column.gds: layout/column.py
+	$(LAYOUT_PYTHON) layout/column.py
 
 $(BUILD)/rtl/pmu_ctrl.vvp: rtl/pmu_ctrl.sv
 	mkdir -p $(BUILD)/rtl

@@ -139,4 +139,104 @@ Second review
      - bench column: dead_margin_ns over SLk/SHk and SHk/SLk+1
      - yes, in CI; met at every corner
 
+Review of the first cut
+-----------------------
+
+The first cut was reviewed against the plan, and the plan's repairs were reviewed once more before the work was done. Both sets of findings are entered here.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 26 22 10
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Has run
+   * - 1
+     - The ring's fast codes were relaxation cores with three stacked PMOS in a latch. Code 15 gave no clock at V_X1 = 0.40 and 0.45 V at tt and stopped at 0.465 V at every corner.
+     - serious
+     - @RING_FIX@
+     - bench clock15 (rows clock15_low, clock15_droop, clock15_ff, clock15_sag), bench clock, bench ring_bias, ``make clock-sweep``
+     - @RING_RUN@
+   * - 2
+     - X2 sags 1.6 to 1.7 times as far as V_X1, so X2-gated footers slow the fast codes as the ladder sags, and at ss_cold the loaded ladder has no operating point below 3.6 to 3.8 V at the active code.
+     - serious
+     - The fast codes take their current from VREF across a res_xhigh_po resistor, which depends on neither the rungs nor the battery. A fixed code keeps its output resistance as the battery falls.
+     - bench runaway and the row drop_shift (the drop at 3.1 V within 20 mV of the drop at 4.0 V)
+     - @RUNAWAY_RUN@
+   * - 3
+     - With ngspice's default tolerances the main deck put a ring footer node at 12.7 V at 17 ns and the ring never switched. The start rested on the solver.
+     - serious
+     - Every whole-circuit bench holds RUN low through the operating point and raises it after 0.2 us, so the ring starts from its RUN stage.
+     - ``make tolerances`` (main, droop and the ramp at tt under the default tolerances and under CI's)
+     - @TOL_RUN@
+   * - 4
+     - No check looked at the voltage across a device. A main run at tt put 2.24 V across a device of slice 4's non-overlap generator for 28 ns.
+     - serious
+     - An own check reads the expanded netlist and a raw file of every node and prints the largest voltage between two terminals of every 1.8 V MOSFET.
+     - bench overstress and the row device_v (1.8 V at most); ``make overstress-long`` for the ramp and the forced states
+     - @STRESS_RUN@
+   * - 5
+     - The ramp row compared V_X1 at 250 us with the mean of 270 to 280 us of the same run.
+     - serious
+     - The ramp deck first runs the same circuit, load and code settled for 20 us, with its load gate driven from a D0-level source, and judges V_X1 at 250 us against that.
+     - rows ramp and startup
+     - @RAMP_RUN@
+   * - 6
+     - The eff and harvest searches stopped at the first code that gave no whole periods.
+     - minor
+     - Such a code scores as the worst and the search goes on, with at most four codes. The search fails when every code fails.
+     - the project's tests of the search
+     - yes, in ``make test``
+   * - 7
+     - iq had no figure at 3.1 V, because code 0 ran at 77 Hz at tt and the window was fixed.
+     - minor
+     - The window grows until three whole periods follow start-up.
+     - row iq
+     - @IQ_RUN@
+   * - 8
+     - The deep n-well junctions were left out of the column's schematic.
+     - minor
+     - @TUB_FIX@
+     - bench column
+     - @TUB_RUN@
+   * - 9
+     - The clock bench loaded CK and CKN with stand-in inverters.
+     - minor
+     - Both columns' slice-0 clock converters and the CKD converter load the ring.
+     - bench clock
+     - @CLOCK_RUN@
+   * - 10
+     - The row on the divider's ramp excess was refused by signoff, because its bench sets its own ramp.
+     - minor
+     - The row bod_ramp_excess says so in its reason.
+     - row bod_ramp_excess
+     - @BODRAMP_RUN@
+   * - 11
+     - The ramp at ff_hot with a 10 MHz top code was 2,500 periods at 4 s a period, past CI's limit.
+     - serious
+     - Top code 4 MHz or less at ff_hot, the settled reference run drives its load gate from a D0-level source, rusage in every whole-circuit log, and budgets for one run (40 core-minutes), CI (60 minutes) and its total (200 core-minutes).
+     - row clock15_ff; the run times in the README
+     - @TIME_RUN@
+   * - 12
+     - Once the column has its layout, a fault patched into the SPICE alone never reaches the extracted netlist.
+     - serious
+     - The column fault patches the schematic and the layout script alike, with the layout script as its build.
+     - the fault entries of the column
+     - @FAULT_RUN@
+   * - 13
+     - The locked clock rows read one bench, so a fault aimed at the top code would rerun code 0's long windows, and a 16 us window sees no edge of the longest ring.
+     - serious
+     - The locked rows stay on bench clock, and the short bench clock15 counts edges over a fixed window and carries the top-code rows and the decoder fault.
+     - bench clock15 and the decoder fault
+     - @DECODER_RUN@
+   * - 14
+     - The model's ideal-ladder test was to recover 7.64, which belongs to equal capacitors.
+     - serious
+     - The test recovers 5.65 on the mean, 6.25 at the end of a phase and about 5.0 at its start.
+     - the model's tests
+     - no, the loss model is not built yet (pending item loss_model)
+
 The runs named "in CI" are those of ``.ci/run`` on fresh clones of commits afe8e9e and 673d7ae on 2026-12-22, which gave the same figures and whose figures the README lists. The eff and harvest figures of code 9 at tt are from that run's logs.
