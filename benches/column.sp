@@ -1,21 +1,34 @@
-column bench, one column on CK at 2 MHz
+column bench, one column on CK at 2 MHz, and at a sagged low rung at 2.5 MHz
 
-.param vr={vdd/6}
+.param low=0
 .param kf=1
 .param kr=1
 .param rt=1e12
 .param per=500n
-.csparam vr={vr}
 .csparam per={per}
+.csparam mismatch={MC_MM_SWITCH}
 .option reltol=1e-4
 
-* rungs
-v1 s1 0 {vr}
-v2 s2 0 {2*vr}
-v3 s3 0 {3*vr}
-v4 s4 0 {4*vr}
-v5 s5 0 {5*vr}
-v6 s6 0 {6*vr}
+* rungs, X3 to X5 evenly between X2 and the battery
+* low = 1 is a ladder loaded down to V_X1 = 0.43 V and X2 = 0.86 V on a 3.1 V battery
+.param x1v={(1 - low)*vdd/6 + low*0.43}
+.param x2v={(1 - low)*vdd/3 + low*0.86}
+.param x6v={(1 - low)*vdd + low*3.1}
+.param x3v={x2v + (x6v - x2v)/4}
+.param x4v={x2v + (x6v - x2v)/2}
+.param x5v={x2v + 3*(x6v - x2v)/4}
+.csparam x1v={x1v}
+.csparam x2v={x2v}
+.csparam x3v={x3v}
+.csparam x4v={x4v}
+.csparam x5v={x5v}
+.csparam x6v={x6v}
+v1 s1 0 {x1v}
+v2 s2 0 {x2v}
+v3 s3 0 {x3v}
+v4 s4 0 {x4v}
+v5 s5 0 {x5v}
+v6 s6 0 {x6v}
 r1 s1 x1 {10*kr}
 r2 s2 x2 {10*kr}
 r3 s3 x3 {10*kr}
@@ -42,12 +55,12 @@ cb3 f3 0 {kf*kf*0.67p}
 cb4 f4 0 {kf*kf*0.33p}
 
 * on-resistance test loads, mid-rung sources
-vt0 t0 0 {0.5*vr}
-vt1 t1 0 {1.5*vr}
-vt2 t2 0 {2.5*vr}
-vt3 t3 0 {3.5*vr}
-vt4 t4 0 {4.5*vr}
-vt5 t5 0 {5.5*vr}
+vt0 t0 0 {0.5*x1v}
+vt1 t1 0 {(x1v + x2v)/2}
+vt2 t2 0 {(x2v + x3v)/2}
+vt3 t3 0 {(x3v + x4v)/2}
+vt4 t4 0 {(x4v + x5v)/2}
+vt5 t5 0 {(x5v + x6v)/2}
 rt0 t0 f0 {rt/3}
 rt1 t1 f1 {rt}
 rt2 t2 f2 {rt}
@@ -58,21 +71,33 @@ rt5 t5 f5 {rt}
 * clock in R0 levels with 3 ns edges behind 2 kohm, standing in for the ring's
 * buffer. a sky130_fd_sc_hd inverter on X1 cannot be used: its hvt pull-up does
 * not lift CK from a 0.52 V rung at ss and 0 C.
-vp p 0 pulse(0 {vr} 100n 3n 3n {per/2-3n} {per})
+vp p 0 pulse(0 {x1v} 100n 3n 3n {per/2-3n} {per})
 rp p ck 2k
 cwck ck 0 10f
 
 xcol 0 x1 x2 x3 x4 x5 x6 f0 f1 f2 f3 f4 f5 ck column
 
 * converter latches start in the state of CK low
-.ic v(xcol.xs0.xcc.u)={vr} v(xcol.xs1.q)={3*vr} v(xcol.xs2.q)={4*vr} v(xcol.xs3.q)={5*vr} v(xcol.xs4.q)={6*vr}
+.ic v(xcol.xs0.xcc.u)={x1v} v(xcol.xs1.q)={x3v} v(xcol.xs2.q)={x4v} v(xcol.xs3.q)={x5v} v(xcol.xs4.q)={x6v}
 
 .control
-* run 1, flying capacitors in: dead margins and shoot-through in period 2
+* pass 1 at the nominal rungs and pass 4 at the low rung, flying capacitors
+* in: dead margins, converter flips and, in pass 1, shoot-through, all in
+* period 2
+foreach pass 1 4
+if $pass = 4
+  alterparam low=1
+  alterparam per=400n
+  reset
+end
 save x1 x2 x3 x4 x5 x6 xcol.xs0.gl xcol.xs1.pn xcol.xs2.pn xcol.xs3.pn xcol.xs4.pn xcol.xs4.g5 xcol.xs0.g0 xcol.xs0.pp xcol.xs1.pp xcol.xs2.pp xcol.xs3.pp xcol.xs4.pp
-save @m.xcol.xs0.xsl0.msky130_fd_pr__nfet_01v8[id] @m.xcol.xs1.xsl.msky130_fd_pr__nfet_01v8[id] @m.xcol.xs2.xsl.msky130_fd_pr__nfet_01v8[id] @m.xcol.xs3.xsl.msky130_fd_pr__nfet_01v8[id] @m.xcol.xs4.xsl.msky130_fd_pr__nfet_01v8[id] @m.xcol.xs4.xsl5.msky130_fd_pr__nfet_01v8_lvt[id]
-save @m.xcol.xs0.xsh0.msky130_fd_pr__pfet_01v8[id] @m.xcol.xs0.xsh1.msky130_fd_pr__pfet_01v8[id] @m.xcol.xs1.xsh.msky130_fd_pr__pfet_01v8[id] @m.xcol.xs2.xsh.msky130_fd_pr__pfet_01v8[id] @m.xcol.xs3.xsh.msky130_fd_pr__pfet_01v8[id] @m.xcol.xs4.xsh.msky130_fd_pr__pfet_01v8[id]
-tran 1n 1.15u
+save xcol.xs0.xcc.u xcol.xs1.q xcol.xs2.q xcol.xs3.q xcol.xs4.q
+if $pass = 1
+  save @m.xcol.xs0.xsl0.msky130_fd_pr__nfet_01v8[id] @m.xcol.xs1.xsl.msky130_fd_pr__nfet_01v8[id] @m.xcol.xs2.xsl.msky130_fd_pr__nfet_01v8[id] @m.xcol.xs3.xsl.msky130_fd_pr__nfet_01v8[id] @m.xcol.xs4.xsl.msky130_fd_pr__nfet_01v8[id] @m.xcol.xs4.xsl5.msky130_fd_pr__nfet_01v8_lvt[id]
+  save @m.xcol.xs0.xsh0.msky130_fd_pr__pfet_01v8[id] @m.xcol.xs0.xsh1.msky130_fd_pr__pfet_01v8[id] @m.xcol.xs1.xsh.msky130_fd_pr__pfet_01v8[id] @m.xcol.xs2.xsh.msky130_fd_pr__pfet_01v8[id] @m.xcol.xs3.xsh.msky130_fd_pr__pfet_01v8[id] @m.xcol.xs4.xsh.msky130_fd_pr__pfet_01v8[id]
+end
+let tstop = 150n + 2*per
+tran 1n $&tstop
 let trise = 100n + per
 let tfall = trise + per/2
 let tend = trise + per
@@ -90,18 +115,6 @@ let osh2 = v(x3) - v(xcol.xs1.pp) - 0.4
 let osh3 = v(x4) - v(xcol.xs2.pp) - 0.4
 let osh4 = v(x5) - v(xcol.xs3.pp) - 0.4
 let osh5 = v(x6) - v(xcol.xs4.pp) - 0.4
-let isl0 = abs(@m.xcol.xs0.xsl0.msky130_fd_pr__nfet_01v8[id])
-let isl1 = abs(@m.xcol.xs1.xsl.msky130_fd_pr__nfet_01v8[id])
-let isl2 = abs(@m.xcol.xs2.xsl.msky130_fd_pr__nfet_01v8[id])
-let isl3 = abs(@m.xcol.xs3.xsl.msky130_fd_pr__nfet_01v8[id])
-let isl4 = abs(@m.xcol.xs4.xsl.msky130_fd_pr__nfet_01v8[id])
-let isl5 = abs(@m.xcol.xs4.xsl5.msky130_fd_pr__nfet_01v8_lvt[id])
-let ish0 = abs(@m.xcol.xs0.xsh0.msky130_fd_pr__pfet_01v8[id])
-let ish1 = abs(@m.xcol.xs0.xsh1.msky130_fd_pr__pfet_01v8[id])
-let ish2 = abs(@m.xcol.xs1.xsh.msky130_fd_pr__pfet_01v8[id])
-let ish3 = abs(@m.xcol.xs2.xsh.msky130_fd_pr__pfet_01v8[id])
-let ish4 = abs(@m.xcol.xs3.xsh.msky130_fd_pr__pfet_01v8[id])
-let ish5 = abs(@m.xcol.xs4.xsh.msky130_fd_pr__pfet_01v8[id])
 
 let bad = 0
 foreach k 0 1 2 3 4 5
@@ -151,77 +164,156 @@ foreach k 0 1 2 3 4
   end
 end
 
-* the same over every SL and SH of the column
-let margin_all = 1
-foreach a 0 1 2 3 4 5
-  foreach b 0 1 2 3 4 5
-    let m = slon$a - shoff$b
-    if m < margin_all
-      let margin_all = m
-    end
-    let m = shon$b - sloff$a
-    if m < margin_all
-      let margin_all = m
+* converter flips: over the last fifth of each half period every converter
+* node must sit in the outer fifth of its own span, on the side that the
+* clock asks for. u of slice 0 spans X1 to X2 and is high with CK, q of
+* slice k spans Xk to Xk+2 and is low with CK.
+let xr0 = 0
+let xr1 = x1v
+let xr2 = x2v
+let xr3 = x3v
+let xr4 = x4v
+let xr5 = x5v
+let xr6 = x6v
+let hi0 = tfall
+let lo0 = tend
+let hi1 = tend
+let lo1 = tfall
+let fails = 0
+let k = 0
+foreach node xcol.xs0.xcc.u xcol.xs1.q xcol.xs2.q xcol.xs3.q xcol.xs4.q
+  if k = 0
+    let node = (v($node) - xr1)/(xr2 - xr1)
+    let th = tfall
+    let tl = tend
+  else
+    let j = k + 2
+    let node = (v($node) - xr$&k)/(xr$&j - xr$&k)
+    let th = tend
+    let tl = tfall
+  end
+  let ta = th - per/10
+  let tb = tl - per/10
+  let ahigh = 0
+  let alow = 1
+  meas tran ahigh avg node from=$&ta to=$&th
+  meas tran alow avg node from=$&tb to=$&tl
+  if ahigh < 0.8
+    let fails = fails + 1
+  else
+    if alow > 0.2
+      let fails = fails + 1
     end
   end
+  let k = k + 1
 end
 
-* shoot-through: charge carried by an SL and an SH at once, the integral of
-* the smaller of their two currents over both switching windows of the period
-* (from the CK edge until the last gate of the column has crossed, plus 1 ns),
-* largest over every SL and SH pair. outside the windows the only such charge
-* is off-state leakage. the rungs are stiff sources, so during a window the
-* switches otherwise carry only parasitic charge one at a time.
-let wrise = trise
-let wfall = tfall
-foreach k 0 1 2 3 4 5
-  if slon$k > wrise
-    let wrise = slon$k
-  end
-  if shoff$k > wrise
-    let wrise = shoff$k
-  end
-  if sloff$k > wfall
-    let wfall = sloff$k
-  end
-  if shon$k > wfall
-    let wfall = shon$k
-  end
-end
-let wrise = wrise + 1n
-let wfall = wfall + 1n
-let shoot = 0
-foreach a 0 1 2 3 4 5
-  foreach b 0 1 2 3 4 5
-    let both = (isl$a + ish$b - abs(isl$a - ish$b))/2
-    let qr = 1
-    let qf = 1
-    meas tran qr integ both from=$&trise to=$&wrise
-    meas tran qf integ both from=$&tfall to=$&wfall
-    if qr + qf > shoot
-      let shoot = qr + qf
+if $pass = 1
+  * the same margin over every SL and SH of the column
+  let margin_all = 1
+  foreach a 0 1 2 3 4 5
+    foreach b 0 1 2 3 4 5
+      let m = slon$a - shoff$b
+      if m < margin_all
+        let margin_all = m
+      end
+      let m = shon$b - sloff$a
+      if m < margin_all
+        let margin_all = m
+      end
     end
   end
+
+  * shoot-through: charge carried by an SL and an SH at once, the integral of
+  * the smaller of their two currents over both switching windows of the period
+  * (from the CK edge until the last gate of the column has crossed, plus 1 ns),
+  * largest over every SL and SH pair. outside the windows the only such charge
+  * is off-state leakage. the rungs are stiff sources, so during a window the
+  * switches otherwise carry only parasitic charge one at a time.
+  let isl0 = abs(@m.xcol.xs0.xsl0.msky130_fd_pr__nfet_01v8[id])
+  let isl1 = abs(@m.xcol.xs1.xsl.msky130_fd_pr__nfet_01v8[id])
+  let isl2 = abs(@m.xcol.xs2.xsl.msky130_fd_pr__nfet_01v8[id])
+  let isl3 = abs(@m.xcol.xs3.xsl.msky130_fd_pr__nfet_01v8[id])
+  let isl4 = abs(@m.xcol.xs4.xsl.msky130_fd_pr__nfet_01v8[id])
+  let isl5 = abs(@m.xcol.xs4.xsl5.msky130_fd_pr__nfet_01v8_lvt[id])
+  let ish0 = abs(@m.xcol.xs0.xsh0.msky130_fd_pr__pfet_01v8[id])
+  let ish1 = abs(@m.xcol.xs0.xsh1.msky130_fd_pr__pfet_01v8[id])
+  let ish2 = abs(@m.xcol.xs1.xsh.msky130_fd_pr__pfet_01v8[id])
+  let ish3 = abs(@m.xcol.xs2.xsh.msky130_fd_pr__pfet_01v8[id])
+  let ish4 = abs(@m.xcol.xs3.xsh.msky130_fd_pr__pfet_01v8[id])
+  let ish5 = abs(@m.xcol.xs4.xsh.msky130_fd_pr__pfet_01v8[id])
+  let wrise = trise
+  let wfall = tfall
+  foreach k 0 1 2 3 4 5
+    if slon$k > wrise
+      let wrise = slon$k
+    end
+    if shoff$k > wrise
+      let wrise = shoff$k
+    end
+    if sloff$k > wfall
+      let wfall = sloff$k
+    end
+    if shon$k > wfall
+      let wfall = shon$k
+    end
+  end
+  let wrise = wrise + 1n
+  let wfall = wfall + 1n
+  let shoot = 0
+  foreach a 0 1 2 3 4 5
+    foreach b 0 1 2 3 4 5
+      let both = (isl$a + ish$b - abs(isl$a - ish$b))/2
+      let qr = 1
+      let qf = 1
+      meas tran qr integ both from=$&trise to=$&wrise
+      meas tran qf integ both from=$&tfall to=$&wfall
+      if qr + qf > shoot
+        let shoot = qr + qf
+      end
+    end
+  end
+  if bad < 0.5
+    let dm = margin*1e9
+    let dma = margin_all*1e9
+    let sfc = shoot*1e15
+    echo "dead_margin_ns = $&dm"
+    echo "dead_margin_all_ns = $&dma"
+    echo "shoot_fc = $&sfc"
+  end
+  echo "flip_failures = $&fails"
+else
+  if bad < 0.5
+    let dm = margin*1e9
+    echo "dead_margin_low_ns = $&dm"
+  end
+  echo "flip_failures_low = $&fails"
 end
-if bad < 0.5
-  let dm = margin*1e9
-  let dma = margin_all*1e9
-  let sfc = shoot*1e15
-  echo "dead_margin_ns = $&dm"
-  echo "dead_margin_all_ns = $&dma"
-  echo "shoot_fc = $&sfc"
 end
 
-* run 2, flying and decoupling capacitors and rung resistors removed: the rung
-* sources then supply only the converters, drivers, bootstraps and switch
-* gates (and the switch junctions on the flying nodes). energy is the sum of
-* V*I over the six rung sources, averaged over two whole periods after
+* mismatch samples stop here: the energy and on-resistance runs below feed no
+* sampled row and would double the time of each sample
+if mismatch < 0.5
+
+* passes 2 and 5, flying and decoupling capacitors and rung resistors removed:
+* the rung sources then supply only the converters, drivers, bootstraps and
+* switch gates (and the switch junctions on the flying nodes). energy is the
+* sum of V*I over the six rung sources, averaged over two whole periods after
 * settling. CK comes from its own source and is not counted.
 alterparam kf=1e-4
 alterparam kr=1e-4
+foreach pass 2 5
+if $pass = 2
+  alterparam low=0
+  alterparam per=500n
+else
+  alterparam low=1
+  alterparam per=400n
+end
 reset
 save s1 s2 s3 s4 s5 s6 v1#branch v2#branch v3#branch v4#branch v5#branch v6#branch
-tran 1n 1.25u
+let tstop = 100n + 3*per
+tran 1n $&tstop
 let pwr = -(v(s1)*i(v1) + v(s2)*i(v2) + v(s3)*i(v3) + v(s4)*i(v4) + v(s5)*i(v5) + v(s6)*i(v6))
 let e0 = 100n + per - 20n
 let e1 = e0 + 2*per
@@ -229,16 +321,30 @@ let etot = 1
 meas tran etot integ pwr from=$&e0 to=$&e1
 let epj = etot/2*1e12
 if etot < 0.99
-  echo "driver_energy_pj = $&epj"
+  if $pass = 2
+    echo "driver_energy_pj = $&epj"
+  else
+    echo "driver_energy_low_pj = $&epj"
+  end
+end
 end
 
-* run 3, on-resistance: each flying node is pulled toward its mid-rung source
-* and the drop across the closed switch is averaged over the second half of
-* each phase in period 2, after the slow turn-on at ss and 0 C
+* passes 3 and 6, on-resistance: each flying node is pulled toward its
+* mid-rung source and the drop across the closed switch is averaged over the
+* second half of each phase in period 2, after the slow turn-on at ss and 0 C
 alterparam rt=30e3
+foreach pass 3 6
+if $pass = 3
+  alterparam low=0
+  alterparam per=500n
+else
+  alterparam low=1
+  alterparam per=400n
+end
 reset
 save x1 x2 x3 x4 x5 x6 f0 f1 f2 f3 f4 f5 t0 t1 t2 t3 t4 t5
-tran 1n 1.2u
+let tstop = 200n + 2*per
+tran 1n $&tstop
 let w0 = 100n + per + per/4
 let w1 = w0 + per/5
 let w2 = w0 + per/2
@@ -284,14 +390,21 @@ foreach k 0 1 2 3 4 5
 end
 let fsl = rsum/144
 if bad3 < 0.5
-  foreach k 0 1 2 3 4 5
-    let rl = rl$k
-    let rh = rh$k
-    echo "ron_sl$k = $&rl"
-    echo "ron_sh$k = $&rh"
+  if $pass = 3
+    foreach k 0 1 2 3 4 5
+      let rl = rl$k
+      let rh = rh$k
+      echo "ron_sl$k = $&rl"
+      echo "ron_sh$k = $&rh"
+    end
+    echo "sh0_ron_ohm = $&rh0"
+    echo "fsl_ohm = $&fsl"
+  else
+    echo "fsl_low_ohm = $&fsl"
   end
-  echo "sh0_ron_ohm = $&rh0"
-  echo "fsl_ohm = $&fsl"
+end
+end
+
 end
 .endc
 .end

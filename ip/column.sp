@@ -22,4 +22,19 @@ cwf3 F3 X3 3f
 cwf4 F4 X4 3f
 cwf5 F5 X5 3f
 
+* deep n-well tubs, one a slice at Xk+2, junctions from the kit's diode
+* parameters at the 4.0 V bias. slices 1 to 3 are taken as 14 x 14 um tubs with
+* a 10 x 10 um p-well, slice 4 as 18 x 14 um with a second 4 x 5 um p-well at X5.
+* reverse leakage at 70 C is about 8 pA from each tub to the substrate (9.5 pA
+* for slice 4) and 0.3 pA from each large p-well to its tub.
+ctub1w X1 X3 37f
+ctub1s X3 X0 41f
+ctub2w X2 X4 37f
+ctub2s X4 X0 38f
+ctub3w X3 X5 37f
+ctub3s X5 X0 37f
+ctub4w X4 X6 37f
+ctub4v X5 X6 12f
+ctub4s X6 X0 41f
+
 .ends column

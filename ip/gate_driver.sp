@@ -6,10 +6,10 @@
 *   xsK.xno.an, xsK.xno.ap arming latches, K = 0 to 4 (low = clear)
 *   xs0.g0, xs0.h0         SH0 gate pair
 *   xs4.g5, xs4.h5         SL5 gate pair
-* cap_mim_m3_1 is connected top plate first. the p-well to deep n-well
-* junctions, reverse biased between two rails, are left out: the kit diode's
-* series resistance of about 1 nohm turns transient rail currents into tens of
-* uA of solver noise.
+* cap_mim_m3_1 is connected top plate first. deep n-well junctions are plain
+* capacitors from the kit's cj, cjsw, mj and pb at the 4.0 V bias, because the
+* kit diode's series resistance of about 1 nohm turns rail currents into solver
+* noise. the column holds the slice tubs and each converter its own.
 
 .subckt clock_converter X0 X1 X2 CK OUT
 
@@ -28,13 +28,21 @@ xkn u ub X1 X1 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42
 
 * split inverter: the pull-up is gated by the copy and the pull-down by CK,
 * so neither fights the other and no path stays on. both are lvt because
-* each gets one rung of drive.
-xyp y u X2 X2 sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xyn y CK X0 X0 sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16 $ wide, 0.45 V of drive at ss and 0 C under load
+* each gets one rung of drive, 0.43 V on a sagged ladder at ss and 0 C.
+* the pull-up is two l = 0.35 devices in series: one alone leaks about 0.1 uA
+* at ff and 70 C, and l = 0.5 gives a quarter of the current at 0.43 V.
+xyp ys u X2 X2 sky130_fd_pr__pfet_01v8_lvt w=1.26 l=0.35 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+xyp2 y u ys X2 sky130_fd_pr__pfet_01v8_lvt w=1.26 l=0.35 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+xyn y CK X0 X0 sky130_fd_pr__nfet_01v8_lvt w=6 l=0.5 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16 $ l = 0.5 carries 5 to 7 times the current of l = 0.15 at 0.43 V
 
 * output, in phase with CK, switching high so a slow fall of y is seen early
 xop OUT y X2 X2 sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-xon OUT y X0 X0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xon OUT y X0 X0 sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ lvt, trips before y has risen a full rung
+
+* deep n-well tub, 6 x 6 um with a 2 x 4 um p-well at X1
+* reverse leakage at 70 C is 3.1 pA to the substrate and 0.04 pA from the p-well
+ctubw X1 X2 6f
+ctubs X2 X0 17f
 
 * estimated wire loads
 cwu u X1 0.5f
@@ -63,13 +71,17 @@ xsh1 F1 pp X2 X2 sky130_fd_pr__pfet_01v8 w=5 l=0.15 nf=2 ad=0.725 as=1.45 pd=5.5
 
 * SH0 bootstrap drive, b0 in phase with pp
 xb1p b0b pp X2 X2 sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xb1n b0b pp X0 X0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xb1n b0b pp X0 X0 sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ lvt, turns SH0 off in time at X2 = 0.86 V
 xb2p b0 b0b X2 X2 sky130_fd_pr__pfet_01v8 w=2.6 l=0.15 ad=0.754 as=0.754 pd=5.78 ps=5.78
 xb2n b0 b0b X0 X0 sky130_fd_pr__nfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18
 
 * SH0 gate, X1 when off and about X1 - 0.9*X2 when on
 xcg0 g0 b0 sky130_fd_pr__cap_mim_m3_1 w=12.89 l=12.89 $ 9 times the gate
 xch0 h0 b0b sky130_fd_pr__cap_mim_m3_1 w=2.6 l=2.6
+* the load on h0 holds its swing near 0.6*X2. a long stop of the clock with
+* SH0 on lets g0 leak up to X1, the next edge kicks it 0.9 V past X1, and with
+* the full h0 swing the restorer pair then saw 2.0 V.
+xch0l h0 X1 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 cbg0 b0 X0 4.2f
 cbh0 b0b X0 0.5f
 
@@ -85,7 +97,7 @@ xr0n r0n pp X0 X0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1
 xra0 g0 r0n X1 X1 sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * regular vt: an lvt SH0 of this drive leaks about 2 uA at ff and 70 C
-xsh0 F0 g0 X1 X1 sky130_fd_pr__pfet_01v8 w=37 l=0.15 nf=8 ad=5.365 as=6.706 pd=39.32 ps=49.15 $ 5/12 of the charge
+xsh0 F0 g0 X1 X1 sky130_fd_pr__pfet_01v8 w=28 l=0.15 nf=8 ad=4.06 as=5.075 pd=30.32 ps=37.9 $ 5/12 of the charge, within the fsl budget at ss and 0 C
 
 * estimated wire loads
 cwcd cd X0 1f
@@ -102,10 +114,10 @@ cwr0 r0n X0 0.5f
 * ac-coupled converter from the slice below
 * the keeper is starved by devices gated at the mid rung, so a coupled edge
 * can flip it while it still holds the level through a 500 us half period.
-xcu q IN sky130_fd_pr__cap_mim_m3_1 w=4.1 l=4.1 $ 9 times the latch node
-cbu IN VL 0.9f
-xqp qb q VH VH sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xqn qb q VL VL sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86
+xcu q IN sky130_fd_pr__cap_mim_m3_1 w=5.2 l=5.2 $ 12 times the latch node, for a sagged rung below the slice
+cbu IN VL 1.4f
+xqp qb q VH VH sky130_fd_pr__pfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86
+xqn qb q VL VL sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xkp1 q qb kp VH sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xkp2 kp VM VH VH sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xkn1 q qb kn VL sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -119,7 +131,7 @@ xoutn OUT qb VL VL sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=
 
 * switches SLk and SHk+1, 1/12 of the charge each
 xsl FL pn VL VL sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xsh FH pp VH VH sky130_fd_pr__pfet_01v8 w=5 l=0.15 nf=2 ad=0.725 as=1.45 pd=5.58 ps=11.16
+xsh FH pp VH VH sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
 
 * estimated wire loads
 cwq q VL 0.5f
@@ -132,10 +144,10 @@ cwpp pp VL 1f
 .subckt slice4 VL VM VH FL FH IN
 
 * ac-coupled converter, as in the middle slices
-xcu q IN sky130_fd_pr__cap_mim_m3_1 w=4.1 l=4.1
-cbu IN VL 0.9f
-xqp qb q VH VH sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xqn qb q VL VL sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86
+xcu q IN sky130_fd_pr__cap_mim_m3_1 w=5.2 l=5.2
+cbu IN VL 1.4f
+xqp qb q VH VH sky130_fd_pr__pfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86
+xqn qb q VL VL sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xkp1 q qb kp VH sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xkp2 kp VM VH VH sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xkn1 q qb kn VL sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -145,7 +157,7 @@ xno VH VL qb pn pp nonoverlap
 
 * switches SL4 and SH5, 1/12 of the charge each
 xsl FL pn VL VL sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xsh FH pp VH VH sky130_fd_pr__pfet_01v8 w=5 l=0.15 nf=2 ad=0.725 as=1.45 pd=5.58 ps=11.16
+xsh FH pp VH VH sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
 
 * SL5 bootstrap drive, b5 in phase with pn
 xb1p b5b pn VH VH sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
