@@ -18,6 +18,30 @@ Each failure met while designing the first cut, with its cause and the fix that 
 | SL1 and SH1 shorted X1 to X2 during a slow ramp. | PMOS leakage armed the latches before the clock ran. | Long or high-threshold pull-ups, low-threshold pull-downs, and the SH side arms only after the SL side. |
 | One mismatch sample at tt fought for 7 uA and 2.1 pJ a period. | A converter copy did not flip. | 180 fF of coupling and a rebalanced latch. |
 | SH0 on-resistance read high at ss_cold. | The measuring window opened before SH0 was fully on. | The window is the second half of each phase. |
+| Driver energy read 0.46 pJ a period while the column drew 0.614 pJ. | The energy run stopped at 1.25 us but integrated to 1.58 us, and ngspice integrates only to the end of the data, so 1.34 periods were divided by 2. | The run covers its window (100 ns and three periods). |
+| The converter took 144 ns on a 0.43 V rung at ss_cold. | nfet_01v8_lvt at l = 0.15 passes about 2 nA/um there, where l = 0.5 passes five to seven times more. | A 6/0.5 pull-down and a stacked lvt pull-up. |
+| A single 1.26/0.35 lvt pull-up drew about 0.1 uA at ff_hot. | lvt pfet leakage. | Two in series. |
+| PP of slice 0 never switched on a 0.86 V span. | The regular l = 1 starving pfets of the dead-time stages are subthreshold there. | lvt starving devices of l = 3. |
+| a1 and a2 went 0.27 V below VSS (1.64 V across a device at ff_hot). | Channel charge of the output-side lvt starving devices. | The starving devices sit on the rail side, with gate capacitors on a1 and a2. |
+| Slice 1's latch sat at 0.4 of its span on a sagged ladder. | A 0.86 V input into a 0.99 V slice, with a keeper starved by a 0.43 V rung. | Coupling capacitor of 5.2 x 5.2 um. |
+| SH0 turned off after SL1 turned on at a low rung. | b0b was driven by a regular nfet with 0.86 V of drive. | lvt xb1n. |
+| One mismatch sample gave -12.6 ns of dead time at the low rung. | a1 was pulled down by a minimum regular nfet at 0.86 V. | lvt xd1n. |
+| 2.02 V across SH0's restorer pair. | g0 leaks up to X1 during a long clock stop with SH0 on, and the next edge kicks it. | A 2 x 2 um MIM from h0 to X1. |
+| 1.96 to 2.17 V across a device after a converter powers up opposite to its input. | The ac-coupled kick past the rail on the first edge. | Open (pending item startup_overstress). |
+| nfet_01v8_lvt at l = 0.8 with 2 um fingers aborted the run at ss. | That size falls in a model bin with a negative pclm. | Other sizes. |
+
+## Column layout
+
+| failure | cause | fix |
+|---|---|---|
+| Magic reported licon.14 and licon.9 with psdm.5a. | A gate contact sat 0.165 um from a taller neighbour's diffusion. | The gap between devices is 0.6 um. |
+| The extracted column did not switch at ss_cold in the first drawing. | One wiring channel with long tracks put 11 to 24 fF on q and u and 19 fF on a1, against 0.5 fF estimates. | A split channel, shared track rows, guarded rows, thin wiring, source drops to the taps and stacked diffusion. |
+| m1.2 notch at a tap. | A tap stitch overshot the tap strip beside a source drop. | Stitches start on the strip. |
+| m2.2 notch of 5 nm. | A via1 pad and a via2 pad of one net were drawn apart. | Landing pads are merged per net. |
+| npc.2 and poly.2 in series stacks. | One npc square per gate pad, and the middle pad at exactly the poly spacing. | One npc strip a stack, and a middle pad of 0.27 um. |
+| Poly spacing after a stack. | The 0.9 um implant gap overrode the 1.2 um pad gap. | Gaps combine by their maximum. |
+| LVS refused the column's schematic. | The estimated wire loads and tub capacitances are plain capacitors, which cannot be drawn. | Open: they leave the drawn cell's schematic. |
+| The column bench gave no figure on the extracted column. | It probed device currents by instance name, and extraction renumbers the devices. | Open. |
 
 ## Brown-out detector
 
