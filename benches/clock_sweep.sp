@@ -1,99 +1,167 @@
 ring oscillator, every code at V_X1 = vdd/6
 
-.param vx1=vdd/6 vx2=2*vdd/6
-.param sel=0
+* the column's netlist carries the clock converter and the non-overlap generator
+.include ../ip/column.sp
 
-* rungs, each from a ramped source behind 1 kohm with its 167 pF decoupling
-vx1 px1 0 pwl(0 0 2u {vx1})
+.param vx1={vdd/6} vx2={2*vdd/6}
+.param sel=15
+
+* rungs through 1 kohm, each with its 167 pF decoupling capacitor
+vx1 px1 0 {vx1}
 rx1 px1 x1 1k
 cx1 x1 0 167p
-vx2 px2 0 pwl(0 0 2u {vx2})
+vx2 px2 0 {vx2}
 rx2 px2 x2 1k
 cx2 x2 0 167p
 
-* ring current is taken at its own pin
+* ring current taken at its own pin
 vix1 x1 x1r 0
 
-* threshold for the edge measures, half of the rung
-vth th 0 {vx1/2}
-
-* run and select in their own levels, through 10 kohm
-vrun prun 0 pwl(0 0 2u {vx1})
+* reference, run and select through 10 kohm; run held low through the operating point
+vref pref 0 {vref}
+rref pref vref 10k
+vrun prun 0 pwl(0 0 0.2u 0 0.21u {vx1})
 rrun prun run 10k
-vsel0 psel0 0 pwl(0 0 2u {vx2*(sel-2*floor(sel/2))})
-vsel1 psel1 0 pwl(0 0 2u {vx2*(floor(sel/2)-2*floor(sel/4))})
-vsel2 psel2 0 pwl(0 0 2u {vx2*(floor(sel/4)-2*floor(sel/8))})
-vsel3 psel3 0 pwl(0 0 2u {vx2*floor(sel/8)})
+vsel0 psel0 0 {vx2*(sel-2*floor(sel/2))}
+vsel1 psel1 0 {vx2*(floor(sel/2)-2*floor(sel/4))}
+vsel2 psel2 0 {vx2*(floor(sel/4)-2*floor(sel/8))}
+vsel3 psel3 0 {vx2*floor(sel/8)}
 rsel0 psel0 sel0 10k
 rsel1 psel1 sel1 10k
 rsel2 psel2 sel2 10k
 rsel3 psel3 sel3 10k
 
-xring x1r x2 0 run sel0 sel1 sel2 sel3 ck ckn ring
+xring x1r x2 0 vref run sel0 sel1 sel2 sel3 ck ckn ring
 
-* slice-0 clock converter stand-ins, each an inv_2 on X1 with 10 fF of wire
-xlk ck 0 0 x1 x1 lk sky130_fd_sc_hd__inv_2
-xlkn ckn 0 0 x1 x1 lkn sky130_fd_sc_hd__inv_2
-cck ck 0 10f
-cckn ckn 0 10f
+* loads: slice-0 clock converters of both columns and the CKD converter, each with its next stage
+xca 0 x1 x2 ck cka clock_converter
+xna x2 0 cka pna ppa nonoverlap
+xcd 0 x1 x2 ck ckd clock_converter
+xcb 0 x1 x2 ckn ckb clock_converter
+xnb x2 0 ckb pnb ppb nonoverlap
+ccd ckd 0 3f
+cpna pna 0 2f
+cppa ppa 0 2f
+cpnb pnb 0 2f
+cppb ppb 0 2f
 
-.save v(ck) v(th) i(vix1)
-
-* the latch cores need a tight truncation-error test; with the default, coarse
-* steps skip through the detector trip and the measured clock comes out wrong
-.option trtol=1
+.save v(ck) v(x1r) i(vix1)
 
 .control
-* each code gets the shortest window that holds three measured periods after
-* a tenth of the window and two discarded periods; it grows at most five times
-let windows = vector(6)
-let windows[0] = 8e-6
-let windows[1] = 80e-6
-let windows[2] = 800e-6
-let windows[3] = 8e-3
-let windows[4] = 80e-3
-let windows[5] = 800e-3
-let code = 0
-while code < 16
+* codes run from 15 down, each starting from the window that held the code above and
+* growing it five times at a step until four rising edges follow its first quarter;
+* codes at 100 kHz or more run again with V_X1 150 mV lower (X2 250 mV lower), with
+* at most two steps of growth, since a frequency below a third of the first fails anyway
+let freq = vector(16)
+let fdrop = vector(16)
+let t1 = 20e-6
+let code = 15
+let pass = 0
+while code >= 0
   let found = 0
-  let k = 0
-  while k < 6
+  let tries = 0
+  let tmost = 7
+  if pass = 1
+    let tmost = 3
+  end
+  let tstart = t1
+  while tries < tmost
     if found = 0
       alterparam sel = $&code
-      reset
-      let tstop = windows[k]
-      let tmax = tstop/4000
-      * the short windows hold the fast cores, which need sub-ns steps
-      if tstop < 1e-3
-        let tmax = tstop/20000
+      if pass = 0
+        alterparam vx1 = {vdd/6}
+        alterparam vx2 = {2*vdd/6}
+      else
+        alterparam vx1 = {vdd/6 - 0.15}
+        alterparam vx2 = {2*vdd/6 - 0.25}
       end
-      tran $&tmax $&tstop 0 $&tmax
-      let ta = 0
-      let tb = 0
-      let tdel = tstop/10 + 2e-6
-      meas tran ta when v(ck)=v(th) rise=2 td=$&tdel
-      meas tran tb when v(ck)=v(th) rise=5 td=$&tdel
-      if tb > ta
-        if ta > 0
-          let found = 1
-        end
+      reset
+      let t0 = t1/4
+      let tmax = t1/4000
+      tran $&tmax $&t1 0 $&tmax
+      let n = length(time)
+      let th = 0.5*v(x1r)[n-1]
+      let hi = v(ck) gt th
+      let up = hi[1,n-1] gt hi[0,n-2]
+      let te = time[1,n-1]
+      let upw = up*(te ge t0)
+      let cnt = mean(upw)*length(upw)
+      if cnt > 3
+        let found = 1
+      else
+        let t1 = t1*5
       end
     end
-    let k = k + 1
+    let tries = tries + 1
   end
   if found = 1
-    let freq = 3/(tb - ta)
-    meas tran tf when v(ck)=v(th) fall=1 td=$&ta
-    meas tran iavg avg i(vix1) from=$&ta to=$&tb
-    let fk = freq/1e3
-    let ina = iavg*1e9
-    let duty = 100*(tf - ta)*freq
-    echo "f_code{$&code}_khz = $&fk"
-    echo "i_code{$&code}_na = $&ina"
-    echo "duty_code{$&code}_pct = $&duty"
+    let tlast = vecmax(te*upw)
+    let tfirst = vecmin(te*upw + 1e3*(1 - upw))
+    let fk = (cnt - 1)/(tlast - tfirst)/1e3
+    if pass = 0
+      let freq[code] = fk
+      let inwin = (te ge tfirst)*(te le tlast)
+      let dt = time[1,n-1] - time[0,n-2]
+      let ina = 1e9*mean(i(vix1)[1,n-1]*dt*inwin)*length(dt)/(tlast - tfirst)
+      echo "f_code{$&code}_khz = $&fk"
+      echo "i_x1_code{$&code}_na = $&ina"
+    else
+      let fdrop[code] = fk
+      echo "f_drop_code{$&code}_khz = $&fk"
+    end
+  end
+  if pass = 1
+    let t1 = tstart
+  end
+  if pass = 0
+    if freq[code] >= 100
+      let pass = 1
+    else
+      let code = code - 1
+    end
+  else
+    let pass = 0
+    let code = code - 1
+  end
+end
+
+* checks: codes that ran, codes out of order, the widest step from 100 kHz up,
+* and the largest fall for a 150 mV drop, as the ratio of the frequencies
+let codes_running = 0
+let order_faults = 0
+let step_max = 0
+let drop_max = 0
+let code = 0
+while code < 16
+  if freq[code] > 0
+    let codes_running = codes_running + 1
+  end
+  if code > 0
+    if freq[code] <= freq[code - 1]
+      let order_faults = order_faults + 1
+    end
+    if freq[code - 1] >= 100
+      let step = freq[code]/freq[code - 1]
+      if step > step_max
+        let step_max = step
+      end
+    end
+  end
+  if freq[code] >= 100
+    let drop = 1e3
+    if fdrop[code] > 0
+      let drop = freq[code]/fdrop[code]
+    end
+    if drop > drop_max
+      let drop_max = drop
+    end
   end
   let code = code + 1
 end
+echo "codes_running = $&codes_running"
+echo "order_faults = $&order_faults"
+echo "step_max_above_100khz = $&step_max"
+echo "drop_ratio_max_150mv = $&drop_max"
 .endc
 
 .end
