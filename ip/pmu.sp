@@ -8,7 +8,7 @@
 
 * ladder and clock
 xladder GND VX1 X2 X3 X4 X5 VBAT CK CKN ladder
-xring VX1 X2 GND RUN RSEL0 RSEL1 RSEL2 RSEL3 CK CKN ring
+xring VX1 X2 GND VREF RUN RSEL0 RSEL1 RSEL2 RSEL3 CK CKN ring
 xckd GND VX1 X2 CK CKD clock_converter
 
 * brown-out detector
