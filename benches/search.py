@@ -13,18 +13,19 @@ import spicerun  # noqa: E402
 
 MOST_CODES = 4
 
-# starting code per corner, near 450 khz at each; the ring's codes climb by about 1.4x a step
+# starting code per corner, the code nearest 450 khz in the ring's clock sweep at that corner;
+# the fast codes climb by 1.3 to 1.9 times a step
 BENCHES = {
     "eff": {
         "deck": "eff_run.sp",
         "figure": "efficiency_pct",
-        "start": {"tt": 9, "ss_cold": 10, "ff_hot": 9},
+        "start": {"tt": 10, "ss_cold": 11, "ff_hot": 10},
         "expected": ["efficiency_pct", "vx1_mean_v", "ibat_ua", "f_khz", "periods"],
     },
     "harvest": {
         "deck": "harvest_run.sp",
         "figure": "ibat_charge_na",
-        "start": {"tt": 9, "ss_cold": 10, "ff_hot": 9},
+        "start": {"tt": 10, "ss_cold": 11, "ff_hot": 10},
         "expected": ["ibat_charge_na", "vx1_mean_v", "f_khz", "periods"],
     },
 }

@@ -55,26 +55,27 @@ module pmu_ctrl (
     end
 
     // brown-out clock: 2^n periods of CKD per decision
-    // n follows the selected code so that decisions stay between 0.2 and 2 kHz; the table is set
-    // from the ring's frequency of each code at the typical corner, about 0.6 kHz a decision
+    // the fast codes (8 to 15) keep their decisions between 0.2 and 2 kHz at every corner; the
+    // slow codes spread about 300 times over the corners, so their n holds only the typical
+    // corner near 1 kHz
     function automatic logic [3:0] code_log2(input logic [3:0] code);
         case (code)
             4'd0:    code_log2 = 4'd0;
-            4'd1:    code_log2 = 4'd1;
-            4'd2:    code_log2 = 4'd2;
-            4'd3:    code_log2 = 4'd3;
-            4'd4:    code_log2 = 4'd4;
-            4'd5:    code_log2 = 4'd8;
-            4'd6:    code_log2 = 4'd8;
-            4'd7:    code_log2 = 4'd9;
-            4'd8:    code_log2 = 4'd9;
-            4'd9:    code_log2 = 4'd10;
-            4'd10:   code_log2 = 4'd10;
-            4'd11:   code_log2 = 4'd10;
-            4'd12:   code_log2 = 4'd11;
-            4'd13:   code_log2 = 4'd12;
-            4'd14:   code_log2 = 4'd12;
-            default: code_log2 = 4'd13;
+            4'd1:    code_log2 = 4'd0;
+            4'd2:    code_log2 = 4'd0;
+            4'd3:    code_log2 = 4'd0;
+            4'd4:    code_log2 = 4'd0;
+            4'd5:    code_log2 = 4'd1;
+            4'd6:    code_log2 = 4'd2;
+            4'd7:    code_log2 = 4'd3;
+            4'd8:    code_log2 = 4'd7;
+            4'd9:    code_log2 = 4'd8;
+            4'd10:   code_log2 = 4'd9;
+            4'd11:   code_log2 = 4'd9;
+            4'd12:   code_log2 = 4'd10;
+            4'd13:   code_log2 = 4'd11;
+            4'd14:   code_log2 = 4'd11;
+            default: code_log2 = 4'd12;
         endcase
     endfunction
 
