@@ -61,16 +61,24 @@ Each failure met while designing the first cut, with its cause and the fix that 
 
 ## Ring oscillator
 
+The first cut's ring had relaxation cores for its fast codes. It was replaced by a current-starved ring with stage-count select, and the first five rows below belong to the relaxation cores.
+
 | failure | cause | fix |
 |---|---|---|
-| Plain starved rings did not start at ss_cold. | The ring had a stable operating point. | Relaxation cores for the fast codes. |
-| Ratioed slot nodes stalled at ff_hot. | The off precharge pfet out-leaked a weak footer. | Fixed-strength footers and switched MIM banks. |
-| Core B ran at 12 to 32% duty. | One slot barely recharged in the first hand-over. | A latch hands over between the slots. |
-| An idle core A drew microamps. | Its detectors sat at mid-rail. | X2-gated headers on each core. |
-| Every ss_cold run failed at t = 0. | nfet_01v8 at w = 0.42 um, l = 20 um returns NaN at ss_cold with zero bias. | Segments of l = 12.5 um. |
-| Coarse steps misread the clock by up to 3.5 times. | The relaxation edges are sharp, and the default truncation tolerance stepped over them. | The clock benches run with trtol = 1 and sub-ns steps. |
-| Code 15 stops at V_X1 = 0.465 V at every corner. | Core A parks with both slots precharged and its latch outputs near 0.1 V; moving the R0 decoder to low-threshold devices did not cure it. | Open: this stall is the main cause of the open rows. |
-| Core B runs codes 6 to 8 at 21 to 80% duty and out of order at ss_cold. | Its devices are too small at 0.517 V. | Open. |
+| Plain starved rings did not start at ss_cold. | Recorded at the time as a stable operating point. Re-examined on the rebuilt ring: an odd ring's one DC point is stable only while its loop gain is below one, which happened with a pA-level slow bias, with footers at 1.5 times the headers at ff_hot, and at V_X1 = 0.30 V at ff_hot. Where the gain is above one, a noiseless run started exactly on the DC point can still sit there. | Every bench holds RUN low through the operating point and raises it after 0.2 us, and the stage currents keep the loop gain above one (footers at 3.2 times the headers). The case at 0.30 V and ff_hot is open (pending row clock15_sag). |
+| Ratioed slot nodes stalled at ff_hot. | The off precharge pfet out-leaked a weak footer. | Relaxation cores removed. |
+| Core B ran at 12 to 32% duty. | One slot barely recharged in the first hand-over. | Relaxation cores removed. |
+| Code 15 stopped at V_X1 = 0.465 V at every corner. | Core A parked with both slots precharged and its latch outputs near 0.1 V. | The ring was rebuilt without latches. |
+| Every ss_cold run failed at t = 0. | nfet_01v8 at w = 0.42 um, l = 20 um returns NaN at ss_cold with zero bias. | Segments of l = 12.5 um or shorter. |
+| A bank capacitor landed on a ring node and ss_cold fell to 0.7 MHz. | ngspice node names are not case-sensitive, so internal nodes b and f merged with ports B and F. | Unique internal names. |
+| At ff_hot the ring fell into a small-swing mode at 20 to 30 MHz or onto its DC point. | lvt pfet leakage (about 86 nA/um at l = 0.35) is comparable to the stage currents. | Footers at 3.2 times the headers, so the header caps the leak. |
+| Mirror ratios differed from their sizes. | Fingered devices and single wide devices differ by the narrow-width effect. | The same geometry on both sides of every mirror. |
+| Current select gave a 2.8 times step at ss and an inversion at ff. | The starving mirrors compress at ss_cold. | Switched capacitors on every node select the fast codes. |
+| The reference amplifier stayed dead for milliseconds after an enable, with the resistor node at 0.13 V. | Its tail was gated by the resistor node alone, which overshot and collapsed. | Half of the tail is gated from VREF. |
+| Code 0 ran at 2.4 kHz at ff_hot. | The slow ring's l = 1 headers leaked. | Headers of l = 4. |
+| Codes 5 and 6 were out of order. | The slow chain's tap ratio nearly equalled the stage-count ratio. | The chain is tapped at 4 of 80 um and the bank capacitors resized. |
+| The ring misses the top-code targets at ss_cold on low rungs (0.66 MHz at 0.43 V, 1.72 MHz at 0.50 V). | At 0 C and 0.43 V an lvt nfet passes 11 to 90 nA/um, so even an unstarved three-stage ring tops out near 1.7 MHz. | Open (pending rows clock15_low and clock15_droop). |
+| With V_X1 = 0.30 V the top code gives no CK edge at ss_cold and ff_hot. | At ss_cold the buffer chain cannot swing CK; at ff_hot the loop gain falls below one. | Open (pending row clock15_sag). |
 
 ## Whole circuit
 
@@ -79,5 +87,8 @@ Each failure met while designing the first cut, with its cause and the fix that 
 | Whole-circuit runs took about 3 s a clock period. | Over a thousand kit MOSFETs are evaluated at every Newton iteration. | KLU, device bypass and reltol of 3e-3, checked against the default reltol on 3 us of the main bench (0.1 mV, 0.07 points of efficiency); the controller's static inputs go to the bridges without buffer cells. |
 | The ramp bench stopped with a time reversal in the Icarus shim. | The shim tolerates a step that ngspice takes back by one time unit of the Verilog, and the controller's 1 ps precision gave no room. | The controller's timescale is 10 ns/10 ns. |
 | The ring sat stuck for tens of microseconds after `uic`. | Its cores need a consistent starting state. | Whole-circuit benches start from an operating point with the rungs held by `.ic`. |
-| With the ring of the first cut, V_X1 stays at 0.11 to 0.30 V after the battery ramp and LOAD_EN never rises. | The top code stalls at low V_X1, so the ladder never lifts V_X1 to where the ring runs. | Open, with the ring's code-15 stall. |
-| The efficiency search gave no figure at tt although codes 9 and 10 ran. | Code 8 gave no whole periods, and the search stops at the first code that fails. | Open: the stall of the ring's code 8 in the whole circuit. |
+| With the ring of the first cut, V_X1 stayed at 0.11 to 0.30 V after the battery ramp and LOAD_EN never rose. | The top code stalled at low V_X1, so the ladder never lifted V_X1 to where the ring runs. | The ring was rebuilt. |
+| The efficiency search gave no figure at tt although codes 9 and 10 ran. | Code 8 gave no whole periods, and the search stopped at the first code that failed. | A code with no clock scores as the worst and the search goes on. |
+| With the harness's RUN edge, the first cut's ring put a node at 12.77 V at 17.7 ns in the main run at tt and never switched. | The relaxation cores needed a consistent start that a RUN edge does not give. | The ring was rebuilt. |
+| A command bench's run went on without the controller when the Icarus image was missing, and printed figures. | ngspice warns about the co-simulator and continues. | The command benches void a run that printed such a warning. |
+| The ramp judged V_X1 at 250 us against 270 to 280 us of its own run. | The settled value came from the run being judged. | A settled run of the same circuit, load and code comes first in the same deck. |
