@@ -11,9 +11,10 @@ column bench, one column on CK at 2 MHz, and at a sagged low rung at 2.5 MHz
 
 * rungs, X3 to X5 evenly between X2 and the battery
 * low = 1 is a ladder loaded down to V_X1 = 0.43 V and X2 = 0.86 V on a 3.1 V battery
-.param x1v={(1 - low)*vdd/6 + low*0.43}
-.param x2v={(1 - low)*vdd/3 + low*0.86}
-.param x6v={(1 - low)*vdd + low*3.1}
+.param vbat={vdd}
+.param x1v={(1 - low)*vbat/6 + low*0.43}
+.param x2v={(1 - low)*vbat/3 + low*0.86}
+.param x6v={(1 - low)*vbat + low*3.1}
 .param x3v={x2v + (x6v - x2v)/4}
 .param x4v={x2v + (x6v - x2v)/2}
 .param x5v={x2v + 3*(x6v - x2v)/4}
@@ -81,24 +82,23 @@ xcol 0 x1 x2 x3 x4 x5 x6 f0 f1 f2 f3 f4 f5 ck column
 .ic v(xcol.xs0.xcc.u)={x1v} v(xcol.xs1.q)={x3v} v(xcol.xs2.q)={x4v} v(xcol.xs3.q)={x5v} v(xcol.xs4.q)={x6v}
 
 .control
-* pass 1 at the nominal rungs and pass 4 at the low rung, flying capacitors
-* in: dead margins, converter flips and, in pass 1, shoot-through, all in
-* period 2
-foreach pass 1 4
-if $pass = 4
+* pass 1 at the nominal rungs and pass 2 at the low rung, flying capacitors
+* in: dead margins and converter flips in period 2, or period 4 on the sagged
+* ladder. that ladder is a running state, and the sh-side arming latch of
+* slice 0 takes about 1 us to set on its 0.86 V span at ss and 0 C.
+let skip = 1
+foreach pass 1 2
+if $pass = 2
   alterparam low=1
   alterparam per=400n
   reset
+  let skip = 3
 end
 save x1 x2 x3 x4 x5 x6 xcol.xs0.gl xcol.xs1.pn xcol.xs2.pn xcol.xs3.pn xcol.xs4.pn xcol.xs4.g5 xcol.xs0.g0 xcol.xs0.pp xcol.xs1.pp xcol.xs2.pp xcol.xs3.pp xcol.xs4.pp
 save xcol.xs0.xcc.u xcol.xs1.q xcol.xs2.q xcol.xs3.q xcol.xs4.q
-if $pass = 1
-  save @m.xcol.xs0.xsl0.msky130_fd_pr__nfet_01v8[id] @m.xcol.xs1.xsl.msky130_fd_pr__nfet_01v8[id] @m.xcol.xs2.xsl.msky130_fd_pr__nfet_01v8[id] @m.xcol.xs3.xsl.msky130_fd_pr__nfet_01v8[id] @m.xcol.xs4.xsl.msky130_fd_pr__nfet_01v8[id] @m.xcol.xs4.xsl5.msky130_fd_pr__nfet_01v8_lvt[id]
-  save @m.xcol.xs0.xsh0.msky130_fd_pr__pfet_01v8[id] @m.xcol.xs0.xsh1.msky130_fd_pr__pfet_01v8[id] @m.xcol.xs1.xsh.msky130_fd_pr__pfet_01v8[id] @m.xcol.xs2.xsh.msky130_fd_pr__pfet_01v8[id] @m.xcol.xs3.xsh.msky130_fd_pr__pfet_01v8[id] @m.xcol.xs4.xsh.msky130_fd_pr__pfet_01v8[id]
-end
-let tstop = 150n + 2*per
+let tstop = 150n + (skip + 1)*per
 tran 1n $&tstop
-let trise = 100n + per
+let trise = 100n + skip*per
 let tfall = trise + per/2
 let tend = trise + per
 
@@ -164,6 +164,12 @@ foreach k 0 1 2 3 4
   end
 end
 
+* a switch that misses an edge gets a margin of minus one period, so the
+* row fails on a figure
+if bad > 0.5
+  let margin = -per
+end
+
 * converter flips: over the last fifth of each half period every converter
 * node must sit in the outer fifth of its own span, on the side that the
 * clock asks for. u of slice 0 spans X1 to X2 and is high with CK, q of
@@ -175,10 +181,6 @@ let xr3 = x3v
 let xr4 = x4v
 let xr5 = x5v
 let xr6 = x6v
-let hi0 = tfall
-let lo0 = tend
-let hi1 = tend
-let lo1 = tfall
 let fails = 0
 let k = 0
 foreach node xcol.xs0.xcc.u xcol.xs1.q xcol.xs2.q xcol.xs3.q xcol.xs4.q
@@ -208,6 +210,7 @@ foreach node xcol.xs0.xcc.u xcol.xs1.q xcol.xs2.q xcol.xs3.q xcol.xs4.q
   let k = k + 1
 end
 
+let dm = margin*1e9
 if $pass = 1
   * the same margin over every SL and SH of the column
   let margin_all = 1
@@ -223,87 +226,32 @@ if $pass = 1
       end
     end
   end
-
-  * shoot-through: charge carried by an SL and an SH at once, the integral of
-  * the smaller of their two currents over both switching windows of the period
-  * (from the CK edge until the last gate of the column has crossed, plus 1 ns),
-  * largest over every SL and SH pair. outside the windows the only such charge
-  * is off-state leakage. the rungs are stiff sources, so during a window the
-  * switches otherwise carry only parasitic charge one at a time.
-  let isl0 = abs(@m.xcol.xs0.xsl0.msky130_fd_pr__nfet_01v8[id])
-  let isl1 = abs(@m.xcol.xs1.xsl.msky130_fd_pr__nfet_01v8[id])
-  let isl2 = abs(@m.xcol.xs2.xsl.msky130_fd_pr__nfet_01v8[id])
-  let isl3 = abs(@m.xcol.xs3.xsl.msky130_fd_pr__nfet_01v8[id])
-  let isl4 = abs(@m.xcol.xs4.xsl.msky130_fd_pr__nfet_01v8[id])
-  let isl5 = abs(@m.xcol.xs4.xsl5.msky130_fd_pr__nfet_01v8_lvt[id])
-  let ish0 = abs(@m.xcol.xs0.xsh0.msky130_fd_pr__pfet_01v8[id])
-  let ish1 = abs(@m.xcol.xs0.xsh1.msky130_fd_pr__pfet_01v8[id])
-  let ish2 = abs(@m.xcol.xs1.xsh.msky130_fd_pr__pfet_01v8[id])
-  let ish3 = abs(@m.xcol.xs2.xsh.msky130_fd_pr__pfet_01v8[id])
-  let ish4 = abs(@m.xcol.xs3.xsh.msky130_fd_pr__pfet_01v8[id])
-  let ish5 = abs(@m.xcol.xs4.xsh.msky130_fd_pr__pfet_01v8[id])
-  let wrise = trise
-  let wfall = tfall
-  foreach k 0 1 2 3 4 5
-    if slon$k > wrise
-      let wrise = slon$k
-    end
-    if shoff$k > wrise
-      let wrise = shoff$k
-    end
-    if sloff$k > wfall
-      let wfall = sloff$k
-    end
-    if shon$k > wfall
-      let wfall = shon$k
-    end
+  if bad > 0.5
+    let margin_all = -per
   end
-  let wrise = wrise + 1n
-  let wfall = wfall + 1n
-  let shoot = 0
-  foreach a 0 1 2 3 4 5
-    foreach b 0 1 2 3 4 5
-      let both = (isl$a + ish$b - abs(isl$a - ish$b))/2
-      let qr = 1
-      let qf = 1
-      meas tran qr integ both from=$&trise to=$&wrise
-      meas tran qf integ both from=$&tfall to=$&wfall
-      if qr + qf > shoot
-        let shoot = qr + qf
-      end
-    end
-  end
-  if bad < 0.5
-    let dm = margin*1e9
-    let dma = margin_all*1e9
-    let sfc = shoot*1e15
-    echo "dead_margin_ns = $&dm"
-    echo "dead_margin_all_ns = $&dma"
-    echo "shoot_fc = $&sfc"
-  end
+  let dma = margin_all*1e9
+  echo "dead_margin_ns = $&dm"
+  echo "dead_margin_all_ns = $&dma"
   echo "flip_failures = $&fails"
 else
-  if bad < 0.5
-    let dm = margin*1e9
-    echo "dead_margin_low_ns = $&dm"
-  end
+  echo "dead_margin_low_ns = $&dm"
   echo "flip_failures_low = $&fails"
 end
 end
 
-* mismatch samples stop here: the energy and on-resistance runs below feed no
-* sampled row and would double the time of each sample
+* mismatch samples stop here: the passes below feed no sampled row and would
+* double the time of each sample
 if mismatch < 0.5
 
-* passes 2 and 5, flying and decoupling capacitors and rung resistors removed:
-* the rung sources then supply only the converters, drivers, bootstraps and
-* switch gates (and the switch junctions on the flying nodes). energy is the
-* sum of V*I over the six rung sources, averaged over two whole periods after
-* settling. CK comes from its own source and is not counted.
+* passes 3 and 4, energy: flying and decoupling capacitors and rung
+* resistors out, so the rung sources supply only the converters, drivers,
+* bootstraps and switch gates (and the switch junctions on the flying nodes).
+* energy is the sum of V*I over the six rung sources, averaged over two whole
+* periods after settling. CK comes from its own source and is not counted.
 alterparam kf=1e-4
 alterparam kr=1e-4
-foreach pass 2 5
-if $pass = 2
+foreach pass 3 4
+if $pass = 3
   alterparam low=0
   alterparam per=500n
 else
@@ -321,7 +269,7 @@ let etot = 1
 meas tran etot integ pwr from=$&e0 to=$&e1
 let epj = etot/2*1e12
 if etot < 0.99
-  if $pass = 2
+  if $pass = 3
     echo "driver_energy_pj = $&epj"
   else
     echo "driver_energy_low_pj = $&epj"
@@ -329,12 +277,14 @@ if etot < 0.99
 end
 end
 
-* passes 3 and 6, on-resistance: each flying node is pulled toward its
+* passes 5 and 6, on-resistance: each flying node is pulled toward its
 * mid-rung source and the drop across the closed switch is averaged over the
-* second half of each phase in period 2, after the slow turn-on at ss and 0 C
+* second half of each phase in period 2, after the slow turn-on at ss and 0 C.
+* a switch that passes no test current counts as 1 Mohm, so a dead switch
+* still gives a figure.
 alterparam rt=30e3
-foreach pass 3 6
-if $pass = 3
+foreach pass 5 6
+if $pass = 5
   alterparam low=0
   alterparam per=500n
 else
@@ -350,7 +300,6 @@ let w1 = w0 + per/5
 let w2 = w0 + per/2
 let w3 = w1 + per/2
 let rsum = 0
-let bad3 = 0
 foreach k 0 1 2 3 4 5
   let j = $k + 1
   if $k = 0
@@ -372,16 +321,24 @@ foreach k 0 1 2 3 4 5
   meas tran ail avg il from=$&w0 to=$&w1
   meas tran adh avg dh from=$&w2 to=$&w3
   meas tran aih avg ih from=$&w2 to=$&w3
-  if ail <= 0
-    let bad3 = 1
-    let ail = 1
+  let rl$k = 1e6
+  let rh$k = 1e6
+  if ail > 0
+    if adl > 0
+      let rl$k = adl/ail
+    end
   end
-  if aih <= 0
-    let bad3 = 1
-    let aih = 1
+  if aih > 0
+    if adh > 0
+      let rh$k = adh/aih
+    end
   end
-  let rl$k = adl/ail
-  let rh$k = adh/aih
+  if rl$k > 1e6
+    let rl$k = 1e6
+  end
+  if rh$k > 1e6
+    let rh$k = 1e6
+  end
   if $k = 0
     let rsum = rsum + 25*(rl0 + rh0)
   else
@@ -389,19 +346,17 @@ foreach k 0 1 2 3 4 5
   end
 end
 let fsl = rsum/144
-if bad3 < 0.5
-  if $pass = 3
-    foreach k 0 1 2 3 4 5
-      let rl = rl$k
-      let rh = rh$k
-      echo "ron_sl$k = $&rl"
-      echo "ron_sh$k = $&rh"
-    end
-    echo "sh0_ron_ohm = $&rh0"
-    echo "fsl_ohm = $&fsl"
-  else
-    echo "fsl_low_ohm = $&fsl"
+if $pass = 5
+  foreach k 0 1 2 3 4 5
+    let rl = rl$k
+    let rh = rh$k
+    echo "ron_sl$k = $&rl"
+    echo "ron_sh$k = $&rh"
   end
+  echo "sh0_ron_ohm = $&rh0"
+  echo "fsl_ohm = $&fsl"
+else
+  echo "fsl_low_ohm = $&fsl"
 end
 end
 

@@ -9,7 +9,7 @@ ROOT = Path(__file__).resolve().parent.parent
 FIGURE = re.compile(r"^\s*(\w+)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
 FAILURE = re.compile(r"error|failed|singular|timestep too small|aborted", re.I)
 # ngspice goes on after these, so a run that printed one is void
-FATAL = re.compile(r"unable to open|mismatched xspice/co-simulator|^\s*error\b|timestep too small", re.I | re.M)
+FATAL = re.compile(r"unable to open|mismatched xspice/co-simulator|error on line|timestep too small", re.I | re.M)
 
 
 class SimulationError(RuntimeError):

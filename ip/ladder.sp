@@ -7,6 +7,36 @@
 xa X0 X1 X2 X3 X4 X5 X6 FA0 FA1 FA2 FA3 FA4 FA5 CK column
 xb X0 X1 X2 X3 X4 X5 X6 FB0 FB1 FB2 FB3 FB4 FB5 CKN column
 
+* deep n-well tubs of the columns
+* plain capacitors from the kit's pw2dn and ps2dn diodes at the 4.0 V bias,
+* for the drawn tubs: slices 1 to 3 are 63 x 17 um with a 655 um2 p-well,
+* slice 4 is 93 x 17 um with p-wells of 890 um2 at X4 and 118 um2 at X5, and
+* the slice 0 clock converter is 28 x 20 um with a 331 um2 p-well at X1. at
+* 70 C a slice tub leaks about 36 pA to the substrate (52 pA for slice 4, 22 pA
+* for the converter) and each p-well 0.4 to 3 pA into its tub.
+ctuba1w X1 X3 207f
+ctuba1s X3 X0 134f
+ctuba2w X2 X4 207f
+ctuba2s X4 X0 125f
+ctuba3w X3 X5 207f
+ctuba3s X5 X0 119f
+ctuba4w X4 X6 277f
+ctuba4v X5 X6 48f
+ctuba4s X6 X0 161f
+ctubacw X1 X2 122f
+ctubacs X2 X0 86f
+ctubb1w X1 X3 207f
+ctubb1s X3 X0 134f
+ctubb2w X2 X4 207f
+ctubb2s X4 X0 125f
+ctubb3w X3 X5 207f
+ctubb3s X5 X0 119f
+ctubb4w X4 X6 277f
+ctubb4v X5 X6 48f
+ctubb4s X6 X0 161f
+ctubbcw X1 X2 122f
+ctubbcs X2 X0 86f
+
 * flying capacitors, column a
 * 500 pf a column in the 5:4:3:2:1 ratio of the charge each carries; top plate first, bottom plate on the lower node
 xcfa0 FA1 FA0 sky130_fd_pr__cap_mim_m3_1 w=288.53 l=288.53 $ 166.7 pf

@@ -10,6 +10,10 @@
 xladder GND VX1 X2 X3 X4 X5 VBAT CK CKN ladder
 xring VX1 X2 GND VREF RUN RSEL0 RSEL1 RSEL2 RSEL3 CK CKN ring
 xckd GND VX1 X2 CK CKD clock_converter
+* deep n-well tub of the CKD converter, sized as the one in slice 0 of a column
+* (28 x 20 um with a 331 um2 p-well at VX1), which leaks about 22 pA at 70 C
+ctubckw VX1 X2 122f
+ctubcks X2 GND 86f
 
 * brown-out detector
 xbod VBAT VX1 X2 GND VREF CKB RSTN_D0 LOW XGOOD bod

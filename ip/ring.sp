@@ -77,16 +77,19 @@ cba ba GND {0.01*2e-15*ca*ca}
 .ends ring_bank1
 
 * reference amplifier on D0, five-transistor ota
-* half the tail is gated by VREF, so the amplifier keeps its current while the resistor
-* node is low, and half by the resistor node, so G slews fast when the pass device
-* starts fully on and the node overshoots; EN cuts both at the slow codes
+* part of the tail is gated by the resistor node, so G slews up fast after the node's
+* first overshoot, and part by VREF, so the amplifier keeps its current while the node
+* is low. the VREF part is lvt: as a regular-vt device it gave 10 nA at ss and 0 C, and
+* G then took tens of us to come back down after the node had fallen far below VREF.
+* EN cuts the tail at the slow codes
 .subckt ring_amp X2 GND EN INP INN OUT
 xm1 d1 INP t GND sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xm2 OUT INN t GND sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xm3 d1 d1 X2 X2 sky130_fd_pr__pfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xm4 OUT d1 X2 X2 sky130_fd_pr__pfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xm5 t INN te GND sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ with xm7, 20 to 80 nA at 0.6 V over the corners
-xm7 t INP te GND sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xm5 t INN tm GND sky130_fd_pr__nfet_01v8_lvt w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ with xm7, about 40, 70 and 120 nA at ss_cold, tt and ff_hot
+xm7 tm INN te GND sky130_fd_pr__nfet_01v8_lvt w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xm8 t INP te GND sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ the resistor node's half, for a fast slew after an overshoot
 xm6 te EN GND GND sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 cwt t GND 1f
 cwd d1 GND 1f

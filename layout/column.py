@@ -89,100 +89,152 @@ def um_box(x0, y0, x1, y1):
 
 
 # circuits, as in ip/gate_driver.sp and ip/nonoverlap.sp
-# (name, model, drain, gate, source, body, w, l, nf)
+# (name, model, drain, gate, source, body, w, l, nf), (name, "mim", top, bottom, side)
+# or ALIGN, which starts the NMOS and PMOS rows again at one x
+
+ALIGN = "align"
+
 
 def nonoverlap(vdd, vss, ck, pn, pp):
+    """Sections of the non-overlap generator, each one column of the rows."""
     def n(net):
         return {"VDD": vdd, "VSS": vss, "CK": ck, "PN": pn, "PP": pp}.get(net, "no_" + net)
 
-    # ordered so that the dead-time nodes a1 and a2 stay short
-    rows = [
-        ("xd1p", "p", "d1", "CK", "VDD", "VDD", 0.42, 0.15),
-        ("xd1n", "n", "a1", "CK", "VSS", "VSS", 0.42, 0.15),
-        ("xd1s", "p", "a1", "VSS", "d1", "VDD", 0.42, 1),
-        ("xppn1", "n", "PP", "a1", "pps", "VSS", 0.84, 0.15),
-        ("xppp1", "p", "PP", "a1", "VDD", "VDD", 1.26, 0.15),
-        ("xppn2", "n", "pps", "ap", "VSS", "VSS", 0.84, 0.15),
-        ("xapset2", "phvt", "ap", "a1", "aps1", "VDD", 0.42, 0.15),
-        ("xanbset", "n", "anb", "a1", "VSS", "VSS", 0.42, 0.15),
-        ("xapset1", "phvt", "aps1", "anb", "VDD", "VDD", 0.42, 0.15),
-        ("xd2n", "n", "a2", "a1", "VSS", "VSS", 0.42, 0.15),
-        ("xd2p", "p", "d2", "a1", "VDD", "VDD", 0.42, 0.15),
-        ("xpnbn3", "n", "pns2", "a2", "VSS", "VSS", 0.64, 0.15),
-        ("xd2s", "p", "a2", "VSS", "d2", "VDD", 0.42, 1),
-        ("xpnbn2", "n", "pns1", "CK", "pns2", "VSS", 0.64, 0.15),
-        ("xd2c", "p", "VDD", "a2", "VDD", "VDD", 0.84, 0.5),
-        ("xpnbn1", "n", "pnb", "an", "pns1", "VSS", 0.64, 0.15),
-        ("xpnbp1", "p", "pnb", "a2", "VDD", "VDD", 0.42, 0.15),
-        ("xpnn", "n", "PN", "pnb", "VSS", "VSS", 0.64, 0.15),
-        ("xpnbp2", "p", "pnb", "CK", "VDD", "VDD", 0.42, 0.15),
-        ("xpnbp3", "p", "pnb", "an", "VDD", "VDD", 0.42, 0.15),
-        ("xpnp", "p", "PN", "pnb", "VDD", "VDD", 0.84, 0.15),
-        ("xppp2", "p", "PP", "ap", "VDD", "VDD", 0.42, 0.15),
-        ("xanset", "phvt", "an", "CK", "VDD", "VDD", 0.42, 0.15),
-        ("xapbset1", "n", "apb", "CK", "apbs", "VSS", 0.42, 0.15),
-        ("xapbset2", "n", "apbs", "an", "VSS", "VSS", 0.42, 0.15),
-        ("xapn", "nlvt", "ap", "apb", "VSS", "VSS", 0.42, 0.15),
-        ("xapbn", "n", "apb", "ap", "VSS", "VSS", 0.42, 0.15),
-        ("xapp", "phvt", "ap", "apb", "VDD", "VDD", 0.42, 1),
-        ("xapbp", "p", "apb", "ap", "VDD", "VDD", 0.42, 1),
-        ("xann", "nlvt", "an", "anb", "VSS", "VSS", 0.42, 0.15),
-        ("xanbn", "n", "anb", "an", "VSS", "VSS", 0.42, 0.15),
-        ("xanp", "phvt", "an", "anb", "VDD", "VDD", 0.42, 1),
-        ("xanbp", "p", "anb", "an", "VDD", "VDD", 0.42, 1),
-    ]
-    return [(name, model, n(d), n(g), n(s), n(b), w, l, 1) for name, model, d, g, s, b, w, l in rows]
+    sections = {
+        "arm": [
+            ("xanbset", "n", "anb", "a1", "VSS", "VSS", 0.42, 0.15),
+            ("xann", "nlvt", "an", "anb", "VSS", "VSS", 0.42, 0.15),
+            ("xanbn", "n", "anb", "an", "VSS", "VSS", 0.42, 0.15),
+            ("xanset", "phvt", "an", "CK", "VDD", "VDD", 0.42, 0.15),
+            ("xanp", "phvt", "an", "anb", "VDD", "VDD", 0.42, 1),
+            ("xanbp", "p", "anb", "an", "VDD", "VDD", 0.42, 1),
+            ALIGN,
+            ("xapbset1", "n", "apb", "CK", "apbs", "VSS", 0.42, 0.15),
+            ("xapbset2", "n", "apbs", "an", "VSS", "VSS", 0.42, 0.15),
+            ("xapn", "nlvt", "ap", "apb", "VSS", "VSS", 0.42, 0.15),
+            ("xapbn", "n", "apb", "ap", "VSS", "VSS", 0.42, 0.15),
+            ("xapset2", "phvt", "ap", "a1", "aps1", "VDD", 0.42, 0.15),
+            ("xapset1", "phvt", "aps1", "anb", "VDD", "VDD", 0.42, 0.15),
+            ("xapp", "phvt", "ap", "apb", "VDD", "VDD", 0.42, 1),
+            ("xapbp", "p", "apb", "ap", "VDD", "VDD", 0.42, 1),
+        ],
+        "delay": [
+            ("xd1n", "nlvt", "a1", "CK", "VSS", "VSS", 0.42, 0.15),
+            ("xd1s", "plvt", "d1", "VSS", "VDD", "VDD", 0.42, 1.5),
+            ("xd1p", "p", "a1", "CK", "d1", "VDD", 0.42, 0.15),
+            ("xd1c", "p", "VDD", "a1", "VDD", "VDD", 0.84, 0.5),
+            ALIGN,
+            ("xd2n", "n", "a2", "a1", "VSS", "VSS", 0.42, 0.15),
+            ("xd2s", "plvt", "d2", "VSS", "VDD", "VDD", 0.42, 2.5),
+            ("xd2p", "p", "a2", "a1", "d2", "VDD", 0.42, 0.15),
+            ("xd2c", "p", "VDD", "a2", "VDD", "VDD", 0.84, 0.5),
+        ],
+        "pn": [
+            ("xpnbn3", "n", "pns2", "a2", "VSS", "VSS", 0.84, 0.15),
+            ("xpnbn2", "n", "pns1", "CK", "pns2", "VSS", 0.84, 0.15),
+            ("xpnbn1", "n", "pnb", "an", "pns1", "VSS", 0.84, 0.15),
+            ("xpnbp1", "p", "pnb", "a2", "VDD", "VDD", 0.42, 0.15),
+            ("xpnbp2", "p", "pnb", "CK", "VDD", "VDD", 0.42, 0.15),
+            ("xpnbp3", "p", "pnb", "an", "VDD", "VDD", 0.42, 0.15),
+            ALIGN,
+            ("xpnn", "n", "PN", "pnb", "VSS", "VSS", 0.64, 0.15),
+            ("xpnp", "p", "PN", "pnb", "VDD", "VDD", 1.26, 0.15),
+        ],
+        "pp": [
+            ("xppn1", "n", "PP", "a1", "pps", "VSS", 1.68, 0.15),
+            ("xppn2", "n", "pps", "ap", "VSS", "VSS", 1.68, 0.15),
+            ("xppp1", "p", "PP", "a1", "VDD", "VDD", 1.26, 0.15),
+            ("xppp2", "p", "PP", "ap", "VDD", "VDD", 0.42, 0.15),
+        ],
+    }
+
+    def nets(row):
+        if row == ALIGN:
+            return row
+        name, model, d, g, s, b, w, l = row
+        return (name, model, n(d), n(g), n(s), n(b), w, l, 1)
+
+    return {key: [nets(row) for row in rows] for key, rows in sections.items()}
 
 
 def converter(vl, vm, vh, into):
     """ac-coupled converter of slices 1 to 4, from the slice below"""
     return [
-        ("xcu", "mim", "q", into, 4.1),
-        ("xqp", "p", "qb", "q", vh, vh, 1, 0.15, 1),
+        ("xcu", "mim", "q", into, 8),
         ("xqn", "n", "qb", "q", vl, vl, 0.64, 0.15, 1),
-        ("xkp1", "p", "q", "qb", "kp", vh, 0.42, 0.15, 1),
-        ("xkp2", "p", "kp", vm, vh, vh, 0.42, 0.15, 1),
+        ("xqp", "p", "qb", "q", vh, vh, 1.26, 0.15, 1),
+        ALIGN,
         ("xkn1", "n", "q", "qb", "kn", vl, 0.42, 0.15, 1),
         ("xkn2", "n", "kn", vm, vl, vl, 0.42, 0.15, 1),
+        ("xkp1", "p", "q", "qb", "kp", vh, 0.42, 0.15, 1),
+        ("xkp2", "p", "kp", vm, vh, vh, 0.42, 0.15, 1),
+        ALIGN,
+    ]
+
+
+def switches(vl, vh, parts):
+    """Non-overlap sections with SLk after the PN driver and SHk+1 after the PP gate.
+
+    The arming latches sit between the two gates that they enable, which keeps
+    ap short: its high-threshold pull-ups take about 1 us to set it on a 0.86 V
+    span at ss and 0 C.
+    """
+    return [
+        *parts["delay"], ALIGN, *parts["pn"], ALIGN,
+        ("xsl", "n", "FL", "pn", vl, vl, 2, 0.15, 1), ALIGN,
+        *parts["arm"], ALIGN, *parts["pp"], ALIGN,
+        ("xsh", "p", "FH", "pp", vh, vh, 4, 0.15, 2),
     ]
 
 
 def slice0():
     tub = [
-        ("xcu", "mim", "u", "CK", 9.34),
-        ("xup", "plvt", "ub", "u", "X2", "X2", 0.42, 0.5, 1),
-        ("xun", "nlvt", "ub", "u", "X1", "X1", 0.84, 0.15, 1),
-        ("xkp", "p", "u", "ub", "X2", "X2", 0.42, 0.15, 1),
+        ("xcu", "mim", "u", "CK", 11),
+        ("xun", "nlvt", "ub", "u", "X1", "X1", 1.26, 0.15, 1),
         ("xkn", "n", "u", "ub", "X1", "X1", 0.42, 0.15, 1),
-        ("xyp", "plvt", "y", "u", "X2", "X2", 0.84, 0.5, 1),
+        ("xup", "plvt", "ub", "u", "X2", "X2", 0.42, 0.5, 1),
+        ("xkp", "p", "u", "ub", "X2", "X2", 0.42, 0.15, 1),
+        ALIGN,
+        ("xyp", "plvt", "ys", "u", "X2", "X2", 1.68, 0.35, 1),
+        ("xyp2", "plvt", "y", "u", "ys", "X2", 1.68, 0.35, 1),
         ("xop", "p", "cd", "y", "X2", "X2", 1.68, 0.15, 1),
     ]
+    parts = nonoverlap("X2", "X0", "cd", "pn", "pp")
     drivers = [
-        ("xyn", "nlvt", "y", "CK", "X0", "X0", 6, 0.15, 2),
-        ("xon", "n", "cd", "y", "X0", "X0", 0.42, 0.15, 1),
-        *nonoverlap("X2", "X0", "cd", "pn", "pp"),
-        ("xoutp", "p", "OUT", "cd", "X2", "X2", 0.84, 0.15, 1),
+        ("xyn", "nlvt", "y", "CK", "X0", "X0", 6, 0.5, 2),
+        ("xon", "nlvt", "cd", "y", "X0", "X0", 0.42, 0.15, 1),
+        ALIGN,
         ("xoutn", "n", "OUT", "cd", "X0", "X0", 0.42, 0.15, 1),
-        ("xl1p", "p", "gl1", "pn", "X2", "X2", 0.84, 0.15, 1),
-        ("xl1n", "n", "gl1", "pn", "X0", "X0", 0.42, 0.15, 1),
-        ("xl2p", "p", "gl", "gl1", "X2", "X2", 2.6, 0.15, 1),
+        ("xoutp", "p", "OUT", "cd", "X2", "X2", 0.84, 0.15, 1),
+        ALIGN,
+        *parts["delay"], ALIGN, *parts["pn"], ALIGN,
+        ("xl1n", "n", "gl1", "pn", "X0", "X0", 0.64, 0.15, 1),
+        ("xl1p", "p", "gl1", "pn", "X2", "X2", 1.26, 0.15, 1),
+        ALIGN,
         ("xl2n", "n", "gl", "gl1", "X0", "X0", 1.3, 0.15, 1),
+        ("xl2p", "p", "gl", "gl1", "X2", "X2", 2.6, 0.15, 1),
+        ALIGN,
         ("xsl0", "n", "F0", "gl", "X0", "X0", 8, 0.15, 4),
+        ALIGN,
+        *parts["arm"], ALIGN, *parts["pp"], ALIGN,
         ("xsh1", "p", "F1", "pp", "X2", "X2", 5, 0.15, 2),
-        ("xb1p", "p", "b0b", "pp", "X2", "X2", 0.84, 0.15, 1),
-        ("xb1n", "n", "b0b", "pp", "X0", "X0", 0.42, 0.15, 1),
-        ("xb2p", "p", "b0", "b0b", "X2", "X2", 2.6, 0.15, 1),
-        ("xb2n", "n", "b0", "b0b", "X0", "X0", 1.3, 0.15, 1),
+        ALIGN,
         ("xr0n", "n", "r0n", "pp", "X0", "X0", 0.42, 0.15, 1),
+        ("xb1n", "nlvt", "b0b", "pp", "X0", "X0", 0.84, 0.15, 1),
+        ("xb1p", "p", "b0b", "pp", "X2", "X2", 1.68, 0.15, 1),
+        ALIGN,
+        ("xb2n", "n", "b0", "b0b", "X0", "X0", 2.6, 0.15, 2),
+        ("xb2p", "p", "b0", "b0b", "X2", "X2", 3.9, 0.15, 3),
     ]
     bootstrap = [
         ("xch0", "mim", "h0", "b0b", 2.6),
+        ("xch0l", "mim", "h0", "X1", 2),
         ("xrh0", "p", "h0", "g0", "X1", "X1", 0.42, 0.5, 1),
         ("xrg0", "p", "g0", "h0", "X1", "X1", 0.42, 0.5, 1),
         ("xra0", "p", "g0", "r0n", "X1", "X1", 0.42, 0.5, 1),
         ("xr0p", "plvt", "r0n", "pp", "X1", "X1", 0.42, 0.35, 1),
         ("xcg0", "mim", "g0", "b0", 12.89),
-        ("xsh0", "p", "F0", "g0", "X1", "X1", 37, 0.15, 8),
+        ("xsh0", "p", "F0", "g0", "X1", "X1", 28, 0.15, 8),
     ]
     return {
         "rails": ("X0", "X1", "X2"),
@@ -198,11 +250,10 @@ def slice0():
 def middle():
     items = [
         *converter("VL", "VM", "VH", "IN"),
-        *nonoverlap("VH", "VL", "qb", "pn", "pp"),
-        ("xoutp", "p", "OUT", "qb", "VH", "VH", 0.84, 0.15, 1),
-        ("xoutn", "n", "OUT", "qb", "VL", "VL", 0.42, 0.15, 1),
-        ("xsl", "n", "FL", "pn", "VL", "VL", 2, 0.15, 1),
-        ("xsh", "p", "FH", "pp", "VH", "VH", 5, 0.15, 2),
+        ("xoutn", "n", "OUT", "qb", "VL", "VL", 0.84, 0.15, 1),
+        ("xoutp", "p", "OUT", "qb", "VH", "VH", 1.26, 0.15, 1),
+        ALIGN,
+        *switches("VL", "VH", nonoverlap("VH", "VL", "qb", "pn", "pp")),
     ]
     return {
         "rails": ("VL", "VM", "VH"),
@@ -214,14 +265,14 @@ def middle():
 def slice4():
     low = [
         *converter("VL", "VM", "VH", "IN"),
-        *nonoverlap("VH", "VL", "qb", "pn", "pp"),
-        ("xsl", "n", "FL", "pn", "VL", "VL", 2, 0.15, 1),
-        ("xsh", "p", "FH", "pp", "VH", "VH", 5, 0.15, 2),
-        ("xb1p", "p", "b5b", "pn", "VH", "VH", 0.84, 0.15, 1),
+        *switches("VL", "VH", nonoverlap("VH", "VL", "qb", "pn", "pp")),
+        ALIGN,
         ("xb1n", "n", "b5b", "pn", "VL", "VL", 0.42, 0.15, 1),
-        ("xb2p", "p", "b5", "b5b", "VH", "VH", 0.84, 0.15, 1),
+        ("xb1p", "p", "b5b", "pn", "VH", "VH", 0.84, 0.15, 1),
+        ALIGN,
         ("xb2n", "n", "b5", "b5b", "VL", "VL", 0.42, 0.15, 1),
-        ("xcg5", "mim", "g5", "b5", 3.6),
+        ("xb2p", "p", "b5", "b5b", "VH", "VH", 0.84, 0.15, 1),
+        ("xcg5", "mim", "g5", "b5", 5),
         ("xch5", "mim", "h5", "b5b", 2.6),
     ]
     # restorers of the SL5 gate sit in their own p-well at X5
@@ -401,12 +452,13 @@ LINK_SPACE = 0.8
 
 
 def place(spec):
-    """x of every chain and capacitor. N and P rows fill independently, so
-    both start at the group's left edge; a capacitor takes the width of both."""
+    """x of every chain and capacitor. N and P rows fill independently from
+    the group's left edge or the last ALIGN; a capacitor takes the width of both."""
     uses = Counter()
     for group in spec["groups"]:
         for item in group["items"]:
-            uses.update(item[2:4] if item[1] == "mim" else item[2:5])
+            if item != ALIGN:
+                uses.update(item[2:4] if item[1] == "mim" else item[2:5])
     uses.update(spec["edges"].values())
     uses.update(dict.fromkeys(spec["rails"], 100))
 
@@ -421,7 +473,7 @@ def place(spec):
         gap_before = dict.fromkeys("np", 0.0)
         runs = []
         for item in group["items"] + [None]:
-            if item is None or item[1] == "mim":
+            if item is None or item == ALIGN or item[1] == "mim":
                 for kind in "np":
                     row = [one for one in runs if MODELS[one[1]][0] == kind]
                     for chain, body in chains(row, uses):
@@ -435,6 +487,9 @@ def place(spec):
                 runs = []
                 if item is None:
                     break
+                if item == ALIGN:
+                    cursor = dict.fromkeys(cursor, max(cursor.values()))
+                    continue
                 left = max(cursor.values()) + 0.6
                 mims.append((item, left + 1.0))
                 cursor = dict.fromkeys(cursor, left + 1.0 + mim_span(item[4])[2] + 0.6)

@@ -116,3 +116,10 @@ def test_deck_settings_override_the_body_defaults(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_NETLIST", str(netlist))
     deck = spicerun.signoff_deck(body, {"pattern": 2, "vdd": 3.1})
     assert spicerun.run(deck, tmp_path, "settings", ["va"])["va"] == pytest.approx(5.1)
+
+
+def test_a_failed_measure_is_a_missing_figure_not_a_void_run(tmp_path):
+    deck = ("failed measure\nv1 a 0 pulse(0 1 0 1n 1n 5n 10n)\nr1 a 0 1k\n.control\ntran 1n 20n\n"
+            "meas tran t_late when v(a)=0.5 rise=9\necho \"present = 1\"\n.endc\n.end\n")
+    with pytest.raises(spicerun.MissingFigure):
+        spicerun.run(deck, tmp_path, "measure", ["present", "t_late"])
