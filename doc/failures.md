@@ -40,8 +40,16 @@ Each failure met while designing the first cut, with its cause and the fix that 
 | m2.2 notch of 5 nm. | A via1 pad and a via2 pad of one net were drawn apart. | Landing pads are merged per net. |
 | npc.2 and poly.2 in series stacks. | One npc square per gate pad, and the middle pad at exactly the poly spacing. | One npc strip a stack, and a middle pad of 0.27 um. |
 | Poly spacing after a stack. | The 0.9 um implant gap overrode the 1.2 um pad gap. | Gaps combine by their maximum. |
-| LVS refused the column's schematic. | The estimated wire loads and tub capacitances are plain capacitors, which cannot be drawn. | Open: they leave the drawn cell's schematic. |
-| The column bench gave no figure on the extracted column. | It probed device currents by instance name, and extraction renumbers the devices. | Open. |
+| LVS refused the column's schematic. | 72 plain capacitors (wire loads, bottom-plate estimates and tub junctions) cannot be drawn. | They left the drawn cell's schematic. The tub junctions, computed from the drawn tubs, sit in the ladder and beside the CKD converter at the top level. |
+| The column bench gave no figure on the extracted column. | It probed device currents by instance name, and extraction renumbers the devices. | Node voltages and bench-source currents only. The shoot-through charge, which needed device currents, is no longer measured. |
+| signoff reported that the column deck never used {vdd}. | Its scan of the deck stops at the space in an expression such as {(1 - low)*vdd}. | The deck sets .param vbat = {vdd}. |
+| SL5 was 60 to 100 kohm and fsl 919 to 1200 ohm at ss_cold on the extracted column. | 6 fF of drawn wiring on g5 cut the coupling ratio. | xcg5 from 3.6 to 5 um. |
+| Four converters failed to flip on the sagged ladder, extracted. | Slice 1's qb had 20 fF of drawn track, and q landed 0.21 V above VL. | A wider latch inverter, xcu of 8 um and a stronger clock-out inverter. |
+| Slice 0's SH never turned on in the second period, extracted. | The arming latch node ap had 16 fF of track, and its hvt pull-ups need about 1 us at 0.86 V. | The arming latches sit between the PN and PP gates, and the sagged-ladder pass measures the fourth period. |
+| Slice 0 switched 230 to 275 ns after CK on the sagged ladder, within a half period of 200 ns. | Drawn wiring on y, cd, a1 and pp. | Shorter starving devices and wider pull-ups and stacks (SL0 at 189 ns, SH0 at 190 ns). |
+| One ss_cold sample kept the slice-0 converter's old state. | A wider xyp loaded u, and 1.6 fF of u to ub coupling kicked ub 0.15 V above X2. | xcu of 11 um and xun of 1.26 um. |
+| A wider xyn of 8 um slowed the CK-fall path by 15 ns. | Its drain loads y. | Back to 6 um. |
+| One column draws 1.48 pJ a period at tt on the extracted column, against 0.5 pJ. | About 700 fF of drawn wiring on the internal switching nets, where tracks run 60 to 80 um; the devices alone account for about 0.58 pJ. | Open (pending row driver_energy): aligning the NMOS and PMOS rows gave 1.36 pJ, the sizes that the other rows need brought it back to 1.48 pJ, and a wider track pitch, dropping the delay capacitors and a smaller PP stack each failed another row. A more compact floorplan is needed. |
 
 ## Brown-out detector
 
@@ -75,6 +83,7 @@ The first cut's ring had relaxation cores for its fast codes. It was replaced by
 | Mirror ratios differed from their sizes. | Fingered devices and single wide devices differ by the narrow-width effect. | The same geometry on both sides of every mirror. |
 | Current select gave a 2.8 times step at ss and an inversion at ff. | The starving mirrors compress at ss_cold. | Switched capacitors on every node select the fast codes. |
 | The reference amplifier stayed dead for milliseconds after an enable, with the resistor node at 0.13 V. | Its tail was gated by the resistor node alone, which overshot and collapsed. | Half of the tail is gated from VREF. |
+| In the whole circuit at ss_cold and 3.4 V the reference sat with its resistor node at 0.13 V and G at 0.42 V for tens of us, and V_X1 collapsed under its load. | The controller's outputs are zero at the operating point, so the reference is enabled from a grounded G; the node overshot, the tail half gated by the node slewed G up, and the regular-vt half gated by VREF passed only 10 nA at ss and 0 C to bring it back. | The VREF-gated half of the tail is lvt (two 0.42/8 in series, about 40 nA at ss_cold); ring_bias then gave 13 to 15 us of start-up and 50 to 62 degrees of phase margin. The 10 uA load still collapses V_X1 at ss_cold and 3.4 V before the reference has settled (pending row vx1_3v4). |
 | Code 0 ran at 2.4 kHz at ff_hot. | The slow ring's l = 1 headers leaked. | Headers of l = 4. |
 | Codes 5 and 6 were out of order. | The slow chain's tap ratio nearly equalled the stage-count ratio. | The chain is tapped at 4 of 80 um and the bank capacitors resized. |
 | The ring misses the top-code targets at ss_cold on low rungs (0.66 MHz at 0.43 V, 1.72 MHz at 0.50 V). | At 0 C and 0.43 V an lvt nfet passes 11 to 90 nA/um, so even an unstarved three-stage ring tops out near 1.7 MHz. | Open (pending rows clock15_low and clock15_droop). |
