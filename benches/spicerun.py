@@ -28,8 +28,10 @@ def subcircuits(text):
 def flatten(path, known=frozenset(), seen=None):
     """The deck at path with every project .include read in.
 
-    A file that defines a subcircuit already in known (the cells that the
-    sign-off netlist supplies) is left out, and so is any such definition.
+    A definition of a subcircuit in known (the cells that the sign-off netlist
+    supplies, schematic or extracted) is left out, while the rest of its file
+    and the files it includes are kept: an extracted cell is flat, so the
+    subcircuits that its schematic includes are still needed elsewhere.
     """
     path = Path(path).resolve()
     seen = set() if seen is None else seen
@@ -37,8 +39,6 @@ def flatten(path, known=frozenset(), seen=None):
         return ""
     seen.add(path)
     text = path.read_text().replace("$ROOT", str(ROOT))
-    if seen and len(seen) > 1 and subcircuits(text) & known:
-        return ""
     lines, skipping = [], False
     for line in text.splitlines():
         include = re.match(r"""(?i)^\s*\.include\s+['"]?([^'"\s]+)""", line)

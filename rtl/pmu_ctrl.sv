@@ -28,7 +28,9 @@ module pmu_ctrl (
     localparam int RECOVERY_PERIODS = 1 << 20;
     localparam int SLEEP_PERIODS    = 1 << 10;
     localparam int FAST_DECISIONS   = 4;
-    localparam int FAST_LOG2        = 6;
+    // 16 periods a fast decision: the top code runs at 1.2 MHz at ss_cold, where two
+    // decisions of 64 periods would hold LOAD_EN back past 100 us after reset
+    localparam int FAST_LOG2        = 4;
 
     state_t state;
     logic [20:0] dwell;

@@ -123,3 +123,12 @@ def test_a_failed_measure_is_a_missing_figure_not_a_void_run(tmp_path):
             "meas tran t_late when v(a)=0.5 rise=9\necho \"present = 1\"\n.endc\n.end\n")
     with pytest.raises(spicerun.MissingFigure):
         spicerun.run(deck, tmp_path, "measure", ["present", "t_late"])
+
+
+def test_flatten_keeps_what_a_known_cell_file_includes(tmp_path):
+    (tmp_path / "inner.sp").write_text(".subckt inner a b\nr1 a b 1\n.ends inner\n")
+    (tmp_path / "cell.sp").write_text(".include inner.sp\n.subckt cell a b\nx1 a b inner\n.ends cell\n")
+    (tmp_path / "top.sp").write_text("* top\n.include cell.sp\nx2 a 0 inner\n")
+    kept = spicerun.flatten(tmp_path / "top.sp", known=frozenset({"cell"}))
+    assert ".subckt inner" in kept
+    assert ".subckt cell" not in kept

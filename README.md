@@ -48,47 +48,45 @@ All figures are from the schematic (no block is drawn yet), made by `signoff run
 |---|---|
 | `make` | builds the controller and runs the whole circuit at the typical corner (4.0 V battery, 10 uA load, top clock), printing mean V_X1, efficiency and battery current |
 | `make test` | lints and synthesises the controller, and runs the tests of the benches' own measurement code |
+| `make layout` | draws the switch column (`build/layout/column.gds`) with the kit's Python, which holds klayout.db |
 
-Longer runs are make targets outside CI: `make startup-forced` (every clock converter forced by `.ic` into each state, tt), `make overload` (30 uA behind LOAD_EN, tt), `make load-step` (0 to 10 uA at the active code, ss_cold) and `make clock-sweep` (all 16 codes at each corner). None of them has run to completion on this first cut, and `doc/runs` will hold their records.
+CI runs `.ci/run`, which installs what it uses, builds the controller and the column's layout, runs `make test`, then `signoff run` on every configuration in `signoff/` (the whole circuit in `pmu.toml`, the drawn column in `column.toml`), prints `signoff/pending` and its own wall and core time.
 
-CI runs `.ci/run`, which installs what it uses, runs `make test`, then `signoff run` on every configuration in `signoff/`, and prints `signoff/pending`.
+Longer runs are make targets outside CI, each writing its record to `doc/runs`, failures too.
 
-## Run times
+| target | runs |
+|---|---|
+| `make clock-sweep` | all 16 ring codes at each corner, with the order, step and slope checks |
+| `make tolerances` | main, droop and the ramp at tt under ngspice's default tolerances and under CI's |
+| `make startup-forced` | every clock converter forced by `.ic` into each state, at each corner |
+| `make overload` | 30 uA behind LOAD_EN, at each corner |
+| `make harvest-flat` | charge from the fuel cell into a 3.1 V battery, at each corner |
+| `make overstress-long` | the device voltage check on the ramp and on the forced states, at each corner |
+| `make crossings` | each block's shortest bench at the crossings of the specification's ranges (`signoff/crossings/crossings.toml`) |
 
-The CI run of commit 673d7ae took 1212 s on 8 cores, within the 30-minute aim. The table gives each bench's runs in that run, timed from the first to the last file written in each run's folder, with eight runs sharing the cores.
-
-| bench | runs | longest run (s) | all runs (s) |
-|---|---|---|---|
-| bod | 90 | 19 | 1387 |
-| clock | 6 | 638 | 1949 |
-| column | 3 | 11 | 33 |
-| droop | 3 | 43 | 120 |
-| eff | 3 | 617 | 824 |
-| harvest | 3 | 734 | 1518 |
-| iq | 2 | 1177 | 2189 |
-| main | 3 | 1205 | 3050 |
-| ramp | 3 | 1179 | 3397 |
-| xgood | 3 | 1 | 3 |
-
-The main bench took 4.5 minutes alone on one core in a `signoff sim` run at tt before these CI runs (20 us at about 3 MHz, about 4 s a clock period). At that cost the ramp bench would need about an hour of one core once the ring runs at the top clock after the ramp (about 840 periods in 280 us), over the 15-minute budget of the longest run, because the whole circuit holds over a thousand kit MOSFETs and every one is evaluated at each step. In the CI runs the ramp's clock stalled after the ramp, so it ended sooner. CI stops a ramp run at 40 minutes and a code search at 45, so that a run can't take CI past its limit. The bod_ramp bench is not run by CI, because its row is refused (see `signoff/pending`).
+@RUNS_STATE@
 
 ## Sign-off
 
-The project needs the sign-off command `signoff`, which is installed on the project's machines and is not part of this repository. `signoff run signoff/pmu.toml` simulates every bench at the corners of the specification and holds each figure to its limit. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is listed in `signoff/pending` with its reason, which is the state of this first cut.
+The project needs the sign-off command `signoff`, which is installed on the project's machines and is not part of this repository. `signoff run signoff/pmu.toml` simulates every bench at the corners of the specification and holds each figure to its limit, and `signoff run signoff/column.toml` checks the drawn column (DRC, LVS, extraction and its dead-time row). The last line of a run is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is listed in `signoff/pending` with its reason.
 
 ## Blocks
 
 | block | file | domain |
 |---|---|---|
-| switch column, one phase | `ip/column.sp` | all |
+| switch column, one phase (drawn) | `ip/column.sp`, `layout/column.py` | all |
 | gate driver slices and clock converter | `ip/gate_driver.sp` | Dk |
 | non-overlap generator | `ip/nonoverlap.sp` | Dk |
-| ladder (two columns, 2.0 nF of MIM) | `ip/ladder.sp` | all |
-| ring oscillator | `ip/ring.sp` | R0 |
+| ladder (two columns, 2.0 nF of MIM, tub junctions) | `ip/ladder.sp` | all |
+| ring oscillator | `ip/ring.sp` | R0, reference on D0 |
 | brown-out detector and XGOOD | `ip/bod.sp` | D0 |
 | mode controller | `rtl/pmu_ctrl.sv` | D0 |
 | top level | `ip/pmu.sp` | all |
 
-The ring sets its fast codes with two relaxation cores and switched MIM banks, and its slow codes with a mirror-starved ring of 8, 16 or 32 stages, where the plan had stage-count select throughout. A small decoder on D0 drives the gates of the X2-gated footers, so X2 reaches only gates.
+The ring is a current-starved ring with stage-count select on every code. A RUN-gated NAND stage holds CK low while RUN is low and launches one edge when it rises. The fast codes (8 to 15) run three or five stages with switched node capacitance, starved on both edges by a current of VREF across a 1150 um res_xhigh_po resistor, forced by a small amplifier on D0 and mirrored onto R0. The slow codes (0 to 7) run the same core starved by a chain of long devices gated at V_X1. The ring holds 150 MOSFETs, against 509 in the first cut's relaxation cores.
 
-Whole-circuit benches run the controller in Icarus through ngspice's d_cosim, with its outputs buffered by sky130_fd_sc_hd cells powered from D0. The design review and its coverage are in `doc/design_review.rst`, and the failures met on the way in `doc/failures.md`.
+The column is drawn by `layout/column.py` as five slices stacked rung to rung on shared straps, each NMOS above the lowest rung in its slice's deep n-well tub, with the ac-coupling MIMs beside their latches. Every whole-circuit bench simulates the extracted column. A picture of the layout is in `doc/column_layout.png`.
+
+![switch column](doc/column_layout.png)
+
+Whole-circuit benches run the controller in Icarus through ngspice's d_cosim, with its outputs buffered by sky130_fd_sc_hd cells powered from D0. Each holds RUN low through the operating point and raises it after 0.2 us, so the ring starts from its RUN stage, and each prints ngspice's rusage in its log. The design review and its coverage are in `doc/design_review.rst`, and the failures met on the way in `doc/failures.md`.
