@@ -23,7 +23,7 @@ rgate_en LOAD_EN GATE {1 + settled*1e12}
 vgate gate_s 0 {vd0}
 rgate_s gate_s GATE {1k + (1 - settled)*1e12}
 
-.save v(VX1) v(VBAT) v(LOAD_EN) v(xpmu.X4) v(xpmu.xladder.xa.xs4.pn) v(xpmu.xladder.xa.xs4.pp)
+.save v(VX1) v(VBAT) v(LOAD_EN) v(xpmu.X4) v(xpmu.xladder.xa.xs4_pn) v(xpmu.xladder.xa.xs4_pp)
 
 .control
 * settled reference
@@ -53,8 +53,8 @@ else
 end
 
 let mid4 = (v(VBAT) + v(xpmu.X4))/2
-let pn_over = v(xpmu.xladder.xa.xs4.pn) - mid4
-let pp_over = v(xpmu.xladder.xa.xs4.pp) - mid4
+let pn_over = v(xpmu.xladder.xa.xs4_pn) - mid4
+let pp_over = v(xpmu.xladder.xa.xs4_pp) - mid4
 meas tran pn_high max pn_over from=10u
 meas tran pp_low min pp_over from=10u
 if pn_high > 0
