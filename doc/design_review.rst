@@ -68,8 +68,8 @@ First review
      - A ring that slows as V_X1 falls collapses a loaded ladder, and the stopped clock freezes LOAD_EN high.
      - serious
      - Fast codes starved by devices gated at X2, XGOOD clears LOAD_EN without the clock.
-     - ``make load-step`` (ss_cold, 3.1 V, active code) and ``make overload`` (30 uA)
-     - no
+     - bench runaway and its row drop_shift (it replaced the load-step run); ``make overload`` (30 uA)
+     - the runaway bench in the CI run of commit ae5c023; the overload run at tt only (doc/runs/overload_tt.txt)
    * - 10
      - SH0 with one rung of drive needed millimetres of width and tens of pJ a period.
      - serious
@@ -86,7 +86,7 @@ First review
      - Rise-fall asymmetry over four converters made SL4 and SH4 overlap.
      - serious
      - Every slice regenerates its own dead time.
-     - bench column: dead_margin_ns and shoot_fc at every corner
+     - bench column: dead_margin_ns at every corner and over 30 mismatch samples (the shoot-through charge is no longer measured, because the extracted column has no device currents to probe)
      - yes, in CI; met at every corner
    * - 13
      - The loaded rungs stretched X6 - X4 past 1.8 V.
@@ -157,33 +157,33 @@ The first cut was reviewed against the plan, and the plan's repairs were reviewe
    * - 1
      - The ring's fast codes were relaxation cores with three stacked PMOS in a latch. Code 15 gave no clock at V_X1 = 0.40 and 0.45 V at tt and stopped at 0.465 V at every corner.
      - serious
-     - @RING_FIX@
+     - The ring was rebuilt as a current-starved ring with stage-count select on every code (three or five stages, with switched node capacitance for the fast codes and a V_X1-gated chain for the slow ones), a RUN-gated NAND stage and no latch. The fast codes are starved by VREF across a res_xhigh_po resistor, forced by an amplifier on D0.
      - bench clock15 (rows clock15_low, clock15_droop, clock15_ff, clock15_sag), bench clock, bench ring_bias, ``make clock-sweep``
-     - @RING_RUN@
+     - yes, in the CI run of commit ae5c023: clock_lowest and clock_top met at every corner and supply, ring_bias met; clock15_low (0.66 MHz), clock15_droop (1.72 MHz) and clock15_sag (no clock) open at ss_cold; ``make clock-sweep`` recorded in doc/runs/clock_sweep.txt
    * - 2
      - X2 sags 1.6 to 1.7 times as far as V_X1, so X2-gated footers slow the fast codes as the ladder sags, and at ss_cold the loaded ladder has no operating point below 3.6 to 3.8 V at the active code.
      - serious
      - The fast codes take their current from VREF across a res_xhigh_po resistor, which depends on neither the rungs nor the battery. A fixed code keeps its output resistance as the battery falls.
      - bench runaway and the row drop_shift (the drop at 3.1 V within 20 mV of the drop at 4.0 V)
-     - @RUNAWAY_RUN@
+     - yes, in the CI run of commit ae5c023; see the README
    * - 3
      - With ngspice's default tolerances the main deck put a ring footer node at 12.7 V at 17 ns and the ring never switched. The start rested on the solver.
      - serious
      - Every whole-circuit bench holds RUN low through the operating point and raises it after 0.2 us, so the ring starts from its RUN stage.
      - ``make tolerances`` (main, droop and the ramp at tt under the default tolerances and under CI's)
-     - @TOL_RUN@
+     - no, ``make tolerances`` has not been run on the rebuilt ring (pending item tolerances)
    * - 4
      - No check looked at the voltage across a device. A main run at tt put 2.24 V across a device of slice 4's non-overlap generator for 28 ns.
      - serious
      - An own check reads the expanded netlist and a raw file of every node and prints the largest voltage between two terminals of every 1.8 V MOSFET.
      - bench overstress and the row device_v (1.8 V at most); ``make overstress-long`` for the ramp and the forced states
-     - @STRESS_RUN@
+     - yes, in the CI run of commit ae5c023 (row device_v); ``make overstress-long`` has not been run
    * - 5
      - The ramp row compared V_X1 at 250 us with the mean of 270 to 280 us of the same run.
      - serious
      - The ramp deck first runs the same circuit, load and code settled for 20 us, with its load gate driven from a D0-level source, and judges V_X1 at 250 us against that.
      - rows ramp and startup
-     - @RAMP_RUN@
+     - yes, in the CI run of commit ae5c023; see the README
    * - 6
      - The eff and harvest searches stopped at the first code that gave no whole periods.
      - minor
@@ -195,43 +195,43 @@ The first cut was reviewed against the plan, and the plan's repairs were reviewe
      - minor
      - The window grows until three whole periods follow start-up.
      - row iq
-     - @IQ_RUN@
+     - yes, in the CI run of commit ae5c023: no figure, because the whole circuit gave too few CK edges at code 0
    * - 8
      - The deep n-well junctions were left out of the column's schematic.
      - minor
-     - @TUB_FIX@
+     - The junctions are plain capacitors computed from the kit's diode parameters for the drawn tubs, with their leakage at 70 C in the comments. They sit in the ladder and beside the CKD converter, outside the drawn column.
      - bench column
-     - @TUB_RUN@
+     - yes, in the CI run of commit ae5c023 (every whole-circuit bench)
    * - 9
      - The clock bench loaded CK and CKN with stand-in inverters.
      - minor
      - Both columns' slice-0 clock converters and the CKD converter load the ring.
      - bench clock
-     - @CLOCK_RUN@
+     - yes, in the CI run of commit ae5c023
    * - 10
      - The row on the divider's ramp excess was refused by signoff, because its bench sets its own ramp.
      - minor
      - The row bod_ramp_excess says so in its reason.
      - row bod_ramp_excess
-     - @BODRAMP_RUN@
+     - yes, in the CI run of commit ae5c023 (17.0 to 20.8 mV)
    * - 11
      - The ramp at ff_hot with a 10 MHz top code was 2,500 periods at 4 s a period, past CI's limit.
      - serious
      - Top code 4 MHz or less at ff_hot, the settled reference run drives its load gate from a D0-level source, rusage in every whole-circuit log, and budgets for one run (40 core-minutes), CI (60 minutes) and its total (200 core-minutes).
      - row clock15_ff; the run times in the README
-     - @TIME_RUN@
+     - yes, the top code at ff_hot is 2.6 MHz; the ramp at tt, where the top code runs at 4.6 MHz, is over the 40-minute budget (see the README)
    * - 12
      - Once the column has its layout, a fault patched into the SPICE alone never reaches the extracted netlist.
      - serious
      - The column fault patches the schematic and the layout script alike, with the layout script as its build.
      - the fault entries of the column
-     - @FAULT_RUN@
+     - yes, in the CI run of commit ae5c023
    * - 13
      - The locked clock rows read one bench, so a fault aimed at the top code would rerun code 0's long windows, and a 16 us window sees no edge of the longest ring.
      - serious
      - The locked rows stay on bench clock, and the short bench clock15 counts edges over a fixed window and carries the top-code rows and the decoder fault.
      - bench clock15 and the decoder fault
-     - @DECODER_RUN@
+     - yes, in the CI run of commit ae5c023
    * - 14
      - The model's ideal-ladder test was to recover 7.64, which belongs to equal capacitors.
      - serious
@@ -239,4 +239,4 @@ The first cut was reviewed against the plan, and the plan's repairs were reviewe
      - the model's tests
      - no, the loss model is not built yet (pending item loss_model)
 
-The runs named "in CI" are those of ``.ci/run`` on fresh clones of commits afe8e9e and 673d7ae on 2026-12-22, which gave the same figures and whose figures the README lists. The eff and harvest figures of code 9 at tt are from that run's logs.
+In the first two tables, the runs named "in CI" are those of ``.ci/run`` on fresh clones of commits afe8e9e and 673d7ae, made with the first cut's ring. In the third table, the CI run of commit ae5c023 is ``.ci/run`` on a fresh clone of commit 824b90f, fast-forwarded to ae5c023 before its ramp runs began (the two commits differ only in the ramp and forced-state benches); its figures are listed in the README.

@@ -16,31 +16,57 @@ GND=X0 ──┤      ▲ CK            ▲ CKN                 │ SEL   ▲ CK
 
 ## Results
 
-All figures are from the schematic (no block is drawn yet), made by `signoff run signoff/pmu.toml` inside `.ci/run` on a fresh clone of commit 673d7ae on 2026-12-22 (1212 s on 8 cores), and read from its `spec/table.md` and run logs. An earlier CI run of commit afe8e9e, with the same circuits and benches, gave the same figures. A row with no figure gave none at one or more corners, and `signoff/pending` gives the reason and the figures that were printed.
+The figures below come from `.ci/run` on a fresh clone of commit 824b90f beside the locked limits, fast-forwarded to commit ae5c023 before its ramp runs began (the two commits differ only in the ramp and forced-state benches), on 2026-12-22 with 8 cores; they are read from its `spec/table.md` and run logs. The switch column is simulated from its extracted layout in every bench; every other block is schematic. A figure marked open misses its row or gives none at some corner, and `signoff/pending` holds its reason.
 
-| row | limit | worst figure | status |
+| row | limit | tt | ss_cold | ff_hot | status |
+|---|---|---|---|---|---|
+| main_tt, main: mean V_X1 over VBAT/6, 4.0 V, 10 uA, top clock | 90% or more | 93.96% | 93.60% | 91.84% | met |
+| efficiency: 4.0 V, 10 uA, best code | 50% or more | 50.56% (code 10) | 48.67% (code 12) | 44.39% (code 10) | open |
+| vx1_3v4: mean V_X1, 3.4 V, 10 uA, top clock | 0.50 V or more | 0.524 V | no figure | 0.514 V | open |
+| harvest: charge into 4.0 V from the fuel cell | 100 nA or more | 146.4 nA | 210.6 nA | 1.42 nA | open |
+| harvest_tt (stretch) | 250 nA or more | 146.4 nA | | | not met |
+| clock_lowest: code 0, 3.1 and 4.1 V | 2 kHz or lower | 0.19 kHz | 0.023 kHz | 1.29 kHz | met |
+| clock_top: code 15, 3.1 and 4.1 V | 1 MHz or higher | 3.18 MHz | 1.16 MHz | 2.48 MHz | met |
+| iq: battery current, no load, code 0 | 60 nA or less | no figure | | | open |
+| bod_trip, bod_release: 90 mismatch samples | 3.04 to 3.16 V, 3.34 to 3.46 V | 3.079 to 3.111 V, 3.384 to 3.414 V | | | met |
+| ramp: V_X1 error 200 us after the ramp | 10% or less | @RAMP_TT@ | @RAMP_SS@ | @RAMP_FF@ | @RAMP_STATE@ |
+| startup: top driver domain switching | 100 us or less | @ST_TT@ | @ST_SS@ | @ST_FF@ | @ST_STATE@ |
+| model_agree, logic_bench, logic_reset, flow_setup, flow_hold, flow_route | | | | | not built yet |
+
+The project's own rows:
+
+| row | limit | tt | ss_cold | ff_hot | status |
+|---|---|---|---|---|---|
+| clock15_top: top code, 0.9 VBAT/6 | 1 MHz or higher | 4.60 MHz | 1.16 MHz | 2.62 MHz | met |
+| clock15_low: top code, V_X1 = 0.43 V | 1 MHz or higher | | 0.66 MHz | | open |
+| clock15_droop: top code, V_X1 = 0.50 V | 2 MHz or higher | | 1.72 MHz | | open |
+| clock15_ff: top code at 4.0 V | 4 MHz or lower | | | 2.60 MHz | met |
+| clock15_sag: top code, V_X1 = 0.30 V | 1 kHz or higher | | 0 | | open |
+| clock_top_ff: top code at ff_hot | 10 MHz or lower | | | 2.62 MHz | met |
+| ring_bias_pm: reference loop phase margin | 45 degrees or more | 53.9 | 61.8 | 49.5 | met |
+| ring_bias_start: reference start-up | 25 us or less | 13.2 us | 14.9 us | 11.7 us | met |
+| dead_time: column dead-time margin | 0 ns or more | 1.16 ns | 7.92 ns | 0.65 ns | met |
+| dead_time_mismatch, flip_mismatch: 30 samples at tt | 0 ns or more, no failed flip | 0.732 ns, 0 | | | met |
+| dead_time_low, flip_low: sagged ladder (V_X1 = 0.43 V) | 0 ns or more, no failed flip | | 5.19 ns, 0 | | met |
+| fsl: fast-switching resistance | 600 ohm or less | | 543 ohm | | met |
+| driver_energy: one column a period | 0.5 pJ or less | 1.48 pJ | | | open |
+| span: largest two-rung span at the best code | 1.8 V or less | 1.65 V | 1.53 V | 1.69 V | met |
+| drop_shift: drop at 3.1 V against 4.0 V | 20 mV or less | @DS_TT@ | no figure | @DS_FF@ | open |
+| device_v: largest voltage across a 1.8 V device | 1.8 V or less | 1.865 V | 1.213 V | 1.849 V | open |
+| xgood_ratio_low, xgood_ratio_high | 0.55 to 0.75 | 0.649 | 0.631 | 0.660 | met |
+| bod_ramp_excess: divider tap over its DC share | 50 mV or less | 18.8 mV | 20.8 mV | 17.0 mV | met |
+
+The drawn column (`signoff run signoff/column.toml` in the same CI run) ends SIGNOFF PASS: DRC clean in both decks, LVS matched, extracted, and its dead-time row met. @FAULTS@
+
+## Run times
+
+The table gives each bench's runs in the CI run above, timed from each run's command file to its last written file, with eight runs sharing the 8 cores, so a run alone is faster.
+
+| bench | runs | longest run (s) | all runs (s) |
 |---|---|---|---|
-| main_tt: mean V_X1 over VBAT/6, 4.0 V, 10 uA, top clock, tt | 90% or more | 93.46% (tt) | met |
-| main: the same at every corner | 90% or more | no figure at ss_cold and ff_hot | open |
-| efficiency: 4.0 V, 10 uA, best code | 50% or more | no figure (57.0% at code 9 at tt before the search stopped) | open |
-| vx1_3v4: mean V_X1, 3.4 V, 10 uA, top clock | 0.50 V or more | no figure | open |
-| harvest: charge into 4.0 V from the fuel cell | 100 nA or more | no figure at ff_hot (382.8 nA tt, 452.5 nA ss_cold) | open |
-| harvest_tt (stretch) | 250 nA or more | 382.8 nA (tt) | met |
-| clock_lowest: code 0, 3.1 and 4.1 V | 2 kHz or lower | no figure at 3.1 V (0.663 kHz tt, 4.1 V) | open |
-| clock_top: code 15, 3.1 and 4.1 V | 1 MHz or higher | no figure at 3.1 V (5.68 MHz tt, 4.1 V) | open |
-| iq: battery current, no load, code 0, tt | 60 nA or less | no figure at 3.1 V (17.7 nA at 4.1 V) | open |
-| bod_trip: 90 mismatch samples | 3.04 to 3.16 V | 3.079 to 3.111 V | met |
-| bod_release: 90 mismatch samples | 3.34 to 3.46 V | 3.384 to 3.414 V | met |
-| ramp: V_X1 error 200 us after the ramp | 10% or less | no figure (LOAD_EN never rises) | open |
-| startup: first switching of slice 4 | 100 us or less | no figure (slice 4 switched at 45.7 us at tt) | open |
-| dead_time: smallest dead-time margin of a column | 0 ns or more | 0.872 ns (ff_hot) | met |
-| driver_energy: one column, per period, tt | 0.5 pJ or less | 0.462 pJ | met |
-| fsl: fast-switching resistance, ss_cold, 3.1 V | 600 ohm or less | 429 ohm | met |
-| xgood_ratio_low and _high: XGOOD threshold over VBAT/6 | 0.55 to 0.75 | 0.631 to 0.660 | met |
-| clock_top_ff: top code at ff_hot | 10 MHz or lower | no figure | open |
-| span: largest two-rung span, best code | 1.8 V or less | no figure (1.64 V at code 9 at tt) | open |
-| divider_ramp: tap excess over DC share in a 50 us ramp | 50 mV or less | not judged (the row lacks its reason) | open |
-| model_agree, logic_bench, logic_reset, flow_setup, flow_hold, flow_route | | not built yet | open |
+@TIMES@
+
+@TIME_TEXT@
 
 ## Commands
 
@@ -64,7 +90,7 @@ Longer runs are make targets outside CI, each writing its record to `doc/runs`, 
 | `make overstress-long` | the device voltage check on the ramp and on the forced states, at each corner |
 | `make crossings` | each block's shortest bench at the crossings of the specification's ranges (`signoff/crossings/crossings.toml`) |
 
-@RUNS_STATE@
+Of these, `make clock-sweep` has run at every corner (doc/runs/clock_sweep.txt): all 16 codes run, in order, with adjacent codes from 100 kHz up at most 1.66 times apart at ff_hot, and the ring's own sweep runs while designing gave 1.74 at tt and 1.85 at ss_cold. The frequency of a fast code falls by at most 1.44 times (tt) and 1.10 times (ff_hot) for a 150 mV drop of V_X1, but up to 129 times at ss_cold from 0.517 V, where the fast ring becomes limited by its own devices (pending item ring_frequency_slope). The overload run at tt gave no figure, because XGOOD never fell (doc/runs/overload_tt.txt). @FORCED@ The other targets have not run on this design, and `signoff/pending` lists them.
 
 ## Sign-off
 
