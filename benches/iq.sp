@@ -16,8 +16,8 @@ vrst RSTN_S 0 pwl(0 0 0.2u 0 0.25u {vd0})
 * until three whole periods follow start-up and one discarded period
 let windows = vector(3)
 let windows[0] = 10e-3
-let windows[1] = 60e-3
-let windows[2] = 360e-3
+let windows[1] = 40e-3
+let windows[2] = 160e-3
 let found = 0
 let k = 0
 while k < 3

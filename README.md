@@ -29,8 +29,8 @@ The figures below come from `.ci/run` on a fresh clone of commit 824b90f beside 
 | clock_top: code 15, 3.1 and 4.1 V | 1 MHz or higher | 3.18 MHz | 1.16 MHz | 2.48 MHz | met |
 | iq: battery current, no load, code 0 | 60 nA or less | no figure | | | open |
 | bod_trip, bod_release: 90 mismatch samples | 3.04 to 3.16 V, 3.34 to 3.46 V | 3.079 to 3.111 V, 3.384 to 3.414 V | | | met |
-| ramp: V_X1 error 200 us after the ramp | 10% or less | @RAMP_TT@ | @RAMP_SS@ | @RAMP_FF@ | @RAMP_STATE@ |
-| startup: top driver domain switching | 100 us or less | @ST_TT@ | @ST_SS@ | @ST_FF@ | @ST_STATE@ |
+| ramp: V_X1 error 200 us after the ramp | 10% or less | void | void | void | open |
+| startup: top driver domain switching | 100 us or less | void | void | void | open |
 | model_agree, logic_bench, logic_reset, flow_setup, flow_hold, flow_route | | | | | not built yet |
 
 The project's own rows:
@@ -51,12 +51,12 @@ The project's own rows:
 | fsl: fast-switching resistance | 600 ohm or less | | 543 ohm | | met |
 | driver_energy: one column a period | 0.5 pJ or less | 1.48 pJ | | | open |
 | span: largest two-rung span at the best code | 1.8 V or less | 1.65 V | 1.53 V | 1.69 V | met |
-| drop_shift: drop at 3.1 V against 4.0 V | 20 mV or less | @DS_TT@ | no figure | @DS_FF@ | open |
+| drop_shift: drop at 3.1 V against 4.0 V | 20 mV or less | no figure | no figure | no figure | open |
 | device_v: largest voltage across a 1.8 V device | 1.8 V or less | 1.865 V | 1.213 V | 1.849 V | open |
 | xgood_ratio_low, xgood_ratio_high | 0.55 to 0.75 | 0.649 | 0.631 | 0.660 | met |
 | bod_ramp_excess: divider tap over its DC share | 50 mV or less | 18.8 mV | 20.8 mV | 17.0 mV | met |
 
-The drawn column (`signoff run signoff/column.toml` in the same CI run) ends SIGNOFF PASS: DRC clean in both decks, LVS matched, extracted, and its dead-time row met. @FAULTS@
+The drawn column (`signoff run signoff/column.toml` in the same CI run) ends SIGNOFF PASS: DRC clean in both decks, LVS matched, extracted, and its dead-time row met.
 
 ## Run times
 
@@ -64,9 +64,23 @@ The table gives each bench's runs in the CI run above, timed from each run's com
 
 | bench | runs | longest run (s) | all runs (s) |
 |---|---|---|---|
-@TIMES@
+| bod | 90 | 19 | 1444 |
+| bod_ramp | 3 | 3 | 9 |
+| clock | 6 | 46 | 177 |
+| clock15 | 4 | 239 | 383 |
+| column | 33 | 32 | 412 |
+| droop | 3 | 226 | 417 |
+| eff | 3 | 732 | 1805 |
+| harvest | 3 | 616 | 1707 |
+| iq | 2 | 1800 (stopped) | 3600 |
+| main | 3 | 260 | 613 |
+| overstress | 3 | 147 | 304 |
+| ramp | 3 | 403 | 819 |
+| ring_bias | 3 | 1 | 4 |
+| runaway | 3 | 364 | 723 |
+| xgood | 3 | 2 | 4 |
 
-@TIME_TEXT@
+The main bench at tt took 260 s for 20 us at the top code (4.6 MHz, about 92 periods), which is 2.8 s of one core a clock period with the extracted column; its rusage shows 21,323 timepoints, of which 6,114 were rejected. At that cost a ramp run at tt, where the top code runs at 4.6 MHz, needs about 920 periods after the ramp, about 45 minutes of one core, over the 40-minute budget of one ramp run; at ff_hot the top code runs at 2.6 MHz and the run fits. The ramp runs above ended early, because the controller was missing after the deck's reset (see `signoff/pending`), so their times say nothing about the budget. Both iq runs were stopped by signoff at 30 minutes, when the whole circuit gave no CK edge at code 0 and the deck went on to its longest window; the windows have since been shortened. The whole CI run took 2352 s (39 minutes) on 8 cores and 155 core-minutes (154 minutes of user time and 1.4 of system time, printed by `.ci/run`), within the 60-minute and 200-core-minute budgets; 60 of those core-minutes were the two stopped iq runs.
 
 ## Commands
 
@@ -90,7 +104,7 @@ Longer runs are make targets outside CI, each writing its record to `doc/runs`, 
 | `make overstress-long` | the device voltage check on the ramp and on the forced states, at each corner |
 | `make crossings` | each block's shortest bench at the crossings of the specification's ranges (`signoff/crossings/crossings.toml`) |
 
-Of these, `make clock-sweep` has run at every corner (doc/runs/clock_sweep.txt): all 16 codes run, in order, with adjacent codes from 100 kHz up at most 1.66 times apart at ff_hot, and the ring's own sweep runs while designing gave 1.74 at tt and 1.85 at ss_cold. The frequency of a fast code falls by at most 1.44 times (tt) and 1.10 times (ff_hot) for a 150 mV drop of V_X1, but up to 129 times at ss_cold from 0.517 V, where the fast ring becomes limited by its own devices (pending item ring_frequency_slope). The overload run at tt gave no figure, because XGOOD never fell (doc/runs/overload_tt.txt). @FORCED@ The other targets have not run on this design, and `signoff/pending` lists them.
+Of these, `make clock-sweep` has run at every corner (doc/runs/clock_sweep.txt): all 16 codes run, in order, with adjacent codes from 100 kHz up at most 1.66 times apart at ff_hot, and the ring's own sweep runs while designing gave 1.74 at tt and 1.85 at ss_cold. The frequency of a fast code falls by at most 1.44 times (tt) and 1.10 times (ff_hot) for a 150 mV drop of V_X1, but up to 129 times at ss_cold from 0.517 V, where the fast ring becomes limited by its own devices (pending item ring_frequency_slope). The overload run at tt gave no figure, because XGOOD never fell (doc/runs/overload_tt.txt). The other targets have not run on this design, and `signoff/pending` lists them.
 
 ## Sign-off
 
