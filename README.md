@@ -58,6 +58,8 @@ The project's own rows:
 
 The drawn column (`signoff run signoff/column.toml` in the same CI run) ends SIGNOFF PASS: DRC clean in both decks, LVS matched, extracted, and its dead-time row met.
 
+A second `.ci/run` on a fresh clone of commit 553606f, which holds the exact pending list and the shorter standby windows, ended SIGNOFF PASS for the column and SIGNOFF OPEN for pmu.toml in 2360 s on 8 cores, with 198 core-minutes; its figures match the table above.
+
 ## Run times
 
 The table gives each bench's runs in the CI run above, timed from each run's command file to its last written file, with eight runs sharing the 8 cores, so a run alone is faster.
