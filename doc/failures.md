@@ -88,6 +88,9 @@ The first cut's ring had relaxation cores for its fast codes. It was replaced by
 | Codes 5 and 6 were out of order. | The slow chain's tap ratio nearly equalled the stage-count ratio. | The chain is tapped at 4 of 80 um and the bank capacitors resized. |
 | The ring misses the top-code targets at ss_cold on low rungs (0.66 MHz at 0.43 V, 1.72 MHz at 0.50 V). | At 0 C and 0.43 V an lvt nfet passes 11 to 90 nA/um, so even an unstarved three-stage ring tops out near 1.7 MHz. | Open (pending rows clock15_low and clock15_droop). |
 | With V_X1 = 0.30 V the top code gives no CK edge at ss_cold and ff_hot. | At ss_cold the buffer chain cannot swing CK; at ff_hot the loop gain falls below one. | Open (pending row clock15_sag). |
+| The droop run at ss_cold and 3.4 V gave no CK edge at all, although the fast ring ran from 0.3 us. | Without a clock the 10 uA load pulls V_X1 down by about 40 mV/us (0.544 V to 0.41 V in 2 us). With G starting from ground the ring runs nearly unstarved (VBN at 0.7 V) and FY toggles near 2.5 MHz, but its low pulses are short, FB reaches only 0.2 to 0.4 V, and the nor gate cannot pull M down, so CK stays low. G then overshoots to 0.47 V, VR falls to 0.49 V and the ring stops with FY high at 2 us. A faster reference start alone will not give a figure. | Open (pending row vx1_3v4). |
+| Wider output gates (nor nfets 4/0.5, FY tap nfet 3 um) still gave no CK edge in the first 3 us of the same run. | FB peaked at 0.24 V, because FY itself does not fall fully in the unstarved start. | Reverted. |
+| Every falling edge of the fast ring and its output path is slow at ss_cold on low rungs. | At 0 C and the slow corner, with 0.43 V on gate and drain, an lvt nfet of l = 0.5 passes 14.6 nA/um against 215 nA/um for an lvt pfet of l = 0.35 (0.30 and 15 nA/um at 0.30 V). A 0.3 V forward bias on the nfet body gives 5.5 times the current at 0.43 V, and the body tied to the gate 12 times, but that draws 136 nA/um of junction current at 0.5 V. | Open. The next step is a fast core and pre-drivers on D0 (0 to X2), where the nfets see twice the gate drive, with only the last CK and CKN stages on X1. That costs about four times the core's energy a period, which the efficiency row must absorb. |
 
 ## Whole circuit
 
