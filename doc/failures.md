@@ -105,7 +105,7 @@ The first cut's ring had relaxation cores for its fast codes. It was replaced by
 | A command bench's run went on without the controller when the Icarus image was missing, and printed figures. | ngspice warns about the co-simulator and continues. | The command benches void a run that printed such a warning. |
 | The ramp judged V_X1 at 250 us against 270 to 280 us of its own run. | The settled value came from the run being judged. | A settled run of the same circuit, load and code comes first in the same deck. |
 | The ramp ran without its controller after the settled run, and LOAD_EN never rose. | After alterparam and reset, ngspice reloads the Icarus co-simulator with no ports (mismatched co-simulator counts 18/0) and goes on. | Open (pending row ramp): the settled reference and the ramp must not share one circuit across a reset. |
-| The standby bench at 3.1 V and tt gave no figure, with the same co-simulator warning. | A second `tran` in one ngspice process also reloads the Icarus co-simulator with no ports, so every window after the first ran without the controller. Seen in a run of the standby bench with two windows, outside CI. | Open (pending row iq): each window must be its own ngspice process, as the start-up bench on branch bench-wip now does for its two runs (not yet run to its end). |
+| The standby bench gave no valid figure at tt in CI. | Its windows are successive transients in one ngspice process, and each transient after the first reloads the Icarus co-simulator with no ports, so every window after the first ran without the controller. At 4.1 V the fifth edge came at 10.8 ms, past the 10 ms first window. | Open (pending row iq): each window must be its own ngspice process. |
 | The efficiency search's start codes failed at tt and ss_cold with every code voided. | The command benches voided any run that printed an ngspice error line, and a failed measure prints one. | Only a missing co-simulator, an error on a netlist line or a time step too small void a run; a failed measure is a missing figure. |
 | Every command bench lost the clock converter once the column was simulated extracted. | The netlist assembly left out the whole file of a cell that the sign-off netlist supplies, with the files it includes, and the extracted column is flat. | Only the cell's own definition is left out. |
 | The forced-state and ramp benches named the column's inner nets as in the schematic. | The extracted column is flat and names xs1/q as xs1_q. | The benches use the extracted names. |
