@@ -82,7 +82,7 @@ The table gives each bench's runs in the CI run above, timed from each run's com
 | runaway | 3 | 364 | 723 |
 | xgood | 3 | 2 | 4 |
 
-The main bench at tt took 260 s for 20 us at the top code (4.6 MHz, about 92 periods), which is 2.8 s of one core a clock period with the extracted column; its rusage shows 21,323 timepoints, of which 6,114 were rejected. At that cost a ramp run at tt, where the top code runs at 4.6 MHz, needs about 920 periods after the ramp, about 45 minutes of one core, over the 40-minute budget of one ramp run; at ff_hot the top code runs at 2.6 MHz and the run fits. The ramp runs above ended early, because the controller was missing after the deck's reset (see `signoff/pending`), so their times say nothing about the budget. Both iq runs were stopped by signoff at 30 minutes, when the whole circuit gave no CK edge at code 0 and the deck went on to its longest window; the windows have since been shortened. The whole CI run took 2352 s (39 minutes) on 8 cores and 155 core-minutes (154 minutes of user time and 1.4 of system time, printed by `.ci/run`), within the 60-minute and 200-core-minute budgets; 60 of those core-minutes were the two stopped iq runs.
+The main bench at tt took 260 s for 20 us at the top code (4.6 MHz, about 92 periods), which is 2.8 s of one core a clock period with the extracted column; its rusage shows 21,323 timepoints, of which 6,114 were rejected. At that cost a ramp run at tt, where the top code runs at 4.6 MHz, needs about 920 periods after the ramp, about 45 minutes of one core, over the 40-minute budget of one ramp run; at ff_hot the top code runs at 2.6 MHz and the run fits. The ramp runs above ended early, because the controller was missing after the deck's reset (see `signoff/pending`), so their times say nothing about the budget. Both iq runs were stopped by signoff at 30 minutes, when the whole circuit gave no CK edge at code 0 and the deck went on to its longest window; the windows have since been shortened. In the second run (553606f) the 3.1 V run was again stopped at 30 minutes, and the 4.1 V run printed 17.4 nA only from its third window; every window after the first is a second transient in the same ngspice process and ran without the controller, so that figure is void (see `signoff/pending`). The whole CI run took 2352 s (39 minutes) on 8 cores and 155 core-minutes (154 minutes of user time and 1.4 of system time, printed by `.ci/run`), within the 60-minute and 200-core-minute budgets; 60 of those core-minutes were the two stopped iq runs.
 
 ## Commands
 
