@@ -48,10 +48,11 @@ startup-forced: rtl
 	  signoff sim $(CONFIG) forced --corner $$corner --at pattern=$$pattern; \
 	done; done 2>&1 | grep -v "^Not a sign-off" | tee $(RUNS)/startup_forced.txt
 
+# 30 ua behind load_en at the corner's active code, the eff search's first code
 overload: rtl
 	mkdir -p $(RUNS)
-	for corner in $(CORNERS); do \
-	  signoff sim $(CONFIG) overload --corner $$corner; \
+	for run in tt:10 ss_cold:11 ff_hot:10; do \
+	  signoff sim $(CONFIG) overload --corner $${run%:*} --at act=$${run#*:}; \
 	done 2>&1 | grep -v "^Not a sign-off" | tee $(RUNS)/overload.txt
 
 # charge into a flat battery at 3.1 V at every corner

@@ -1,6 +1,9 @@
 * whole-circuit harness: the top level with its pins driven through real source impedances
 * a deck that includes it sets ovr, sel, awake, act and hrv, and drives VBAT (through its own
 * battery resistance), the load on VX1 and RSTN_S (the reset source, before its resistor)
+* a settled deck pulses RSTN_S low after the operating point. the controller's flops clear on
+* the falling edge of rstn in the co-simulator, which sees no edge in a level held from time
+* zero, so a reset held low from the start leaves them unknown until a clock edge comes in reset
 .include ../ip/pmu.sp
 
 * pin levels
