@@ -136,9 +136,11 @@ xgpg ggain gref X2 X2 sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=
 xgmg ggain gsense GND GND sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * xgood output
-* the first inverter is long to bound its crossover current on the slow edge
+* the first inverter is long to bound its crossover current on the slow edge. its pull-up is
+* regular vt: an hvt one could not lift gbuf once a collapsing ladder took X2 down to 0.7 V,
+* so xgood stayed high with V_X1 at 0.05 V
 xgb1n gbuf ggain GND GND sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xgb1p gbuf ggain X2 X2 sky130_fd_pr__pfet_01v8_hvt w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xgb1p gbuf ggain X2 X2 sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xgb2n XGOOD gbuf GND GND sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xgb2p XGOOD gbuf X2 X2 sky130_fd_pr__pfet_01v8_hvt w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 
