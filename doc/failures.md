@@ -66,6 +66,8 @@ Each failure met while designing the first cut, with its cause and the fix that 
 | 19 nA from X2 at tt and 1.3 uA at ff_hot. | Low-threshold logic pull-ups leaked. | High-threshold pull-ups. |
 | Release spread from 3.378 to 3.408 V at ss_cold over three samples. | The 4/0.35 low-threshold multiplexer switches dominated the offset. | 32/0.7 switches with the body on the source. |
 | The trip search reported a LOW that had never fallen. | The bench counted a transition that was the reset state. | The search requires LOW low at the start of the falling staircase. |
+| In the overload run at tt XGOOD stayed high for 50 us with V_X1 at 0.05 V, so LOAD_EN stayed on. | The collapsing ladder took X2, the detector's supply, down to 0.7 V, where the hvt pull-up of the first output inverter could not lift gbuf. The xgood bench held X2 fixed, so it never saw the case. | A regular-vt pull-up; XGOOD then fell 16.9 us into the overload run and LOAD_EN 120 ns later. The xgood bench now sags X2 with V_X1 and times a collapse to a tenth of a rung. |
+| XGOOD takes 30 us (tt) and 6 us (ff_hot) to fall after a collapse of V_X1 through its threshold, and does not fall within 200 us at ss_cold, where X2 is down to 0.52 V. | The comparator runs on about 0.7 nA a branch from D0. | Open (pending item xgood_speed). |
 
 ## Ring oscillator
 
@@ -111,3 +113,6 @@ The first cut's ring had relaxation cores for its fast codes. It was replaced by
 | The forced-state and ramp benches named the column's inner nets as in the schematic. | The extracted column is flat and names xs1/q as xs1_q. | The benches use the extracted names. |
 | Both standby runs ran past signoff's 30-minute time-out. | The whole circuit gave no CK edge at code 0, so the deck went on to its longest window of 360 ms. | Windows of 10, 40 and 160 ms; the missing edges are open (pending row iq). |
 | The runaway bench at ff_hot never called the 4.0 V run settled. | It compares the means of the two halves of the last third of 40 us, which at 390 kHz are not whole periods, so the ripple leaves a few mV between them. | Open (pending row drop_shift). |
+| In every settled whole-circuit run the controller never left reset: CKB never toggled, BOD_LOW read 0 and LOAD_EN never rose, and the overload run at tt sat at the recovery code for its 120 us (20 minutes of one core). | The benches held RSTN low from time zero. The co-simulator sees no edge in a level held from the start, and the controller's flops clear on the falling edge of rstn, so they stayed unknown. The main and efficiency benches hid it, because their code comes from the override. | Settled benches pulse RSTN low at 60 ns and release it at 0.25 us; the controller then reaches Operational about 2 us after reset at tt. |
+| With every clock converter of column a forced low and column b high (forced-state pattern 0), the main run at tt gave no CK edge, and V_X1 fell from 0.64 V to below ground under the ideal 10 uA load. | The forced states short rungs through both columns for the first 0.1 us (V_X1 falls 90 mV), the reference then starts from a grounded G, the fast ring runs nearly unstarved with a small swing, FB never rises and the output nor holds M high. | Open (pending item review_runs); the same start as the droop run at ss_cold. |
+| A deck copied out of a signoff run and run by hand gave another result than the same deck under signoff (the overload run at tt kept its clock by hand and lost it under signoff). | signoff's start-up file sets ngbehavior=hsa, numdgt and num_threads, and a hand run without it solves another circuit. | Hand runs of a signoff deck set SPICE_USERINIT_DIR to the run's spice folder. |
