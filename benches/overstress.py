@@ -25,7 +25,7 @@ def main(kind):
     folder = Path(os.environ["SIGNOFF_DIR"])
     settings = {"tstop_run": window}
     if kind == "forced":
-        settings["pattern"] = int(os.environ["SIGNOFF_PATTERN"])
+        settings["pattern"] = int(float(os.environ["SIGNOFF_PATTERN"]))
     text = spicerun.signoff_deck(Path(__file__).parent / deck, settings)
     spicerun.run(text, folder, f"overstress_{kind}", [])
     listing, raw = folder / "expanded.txt", folder / "overstress.raw"
