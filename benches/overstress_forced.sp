@@ -1,5 +1,7 @@
 device voltages: every clock converter forced into a given state, settled rungs, 10 ua load, top clock, every node saved
 * the command bench sets tstop_run and pattern; no .save line, so every node voltage is written
+.param ovr = 1 sel = 15 awake = 1 act = 15 hrv = 15
+.param v1_settled = {0.96*vdd/6}
 .include forced_states.sp
 .include solver.sp
 .include pmu_harness.sp
