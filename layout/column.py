@@ -6,8 +6,10 @@ bottom edge and (Xk+1, Xk+2) on its top edge, so the five slices stack rung to
 rung on shared straps. Each slice sits in its own deep n-well tub, except the
 substrate NMOS of slice 0. In a slice the NMOS row lies under a channel of met2
 tracks and the PMOS row over it. NMOS terminals drop onto the lower half of the
-channel and PMOS terminals onto the upper half, a net with both is joined by a
-met3 link, and a source on its own well net goes straight to the tap strip.
+channel and PMOS terminals onto the upper half. A net with both takes one track
+where its drops can cross into the other half clear of other drops, and
+otherwise a track in each half joined by a met3 link. A source on its own well
+net goes straight to the tap strip.
 """
 
 import argparse
@@ -444,11 +446,15 @@ def mim(sheet, x, y, side):
     return centre
 
 
-RISERS = {"F0": 1, "CK": 2, "F1": 3, "c1": 4, "F2": 5, "c2": 6, "F3": 7, "c3": 8, "F4": 9, "c4": 10, "F5": 11}
+# the clock risers c2 to c4 stand beside the converters, clear of the coupling
+# capacitors. c1 stays at the left edge: beside slice 0's converter it coupled
+# into u, which missed its flip in 2 of 30 mismatch samples at ss and 0 C.
+RISERS = {"F0": 1, "CK": 2, "F1": 3, "F2": 5, "F3": 7, "F4": 9, "F5": 11, "c1": 4, "c2": 30.6, "c3": 31.6, "c4": 30.6}
 RAIL_RISERS = (12, 13, 14)
 FIRST_GROUP = 16.0
 GUARDED = ("q", "u", "g0", "h0", "g5", "h5", "no_a1", "no_a2")   # ac-coupled and dead-time nodes
 LINK_SPACE = 0.8
+REACH = 0.5         # a drop that crosses into the other half keeps this far from its drops
 
 
 def place(spec):
@@ -556,12 +562,29 @@ def draw_slice(layout, name, spec, columns, width=None):
         for net, tx, _, _ in drops[kind]:
             nets[kind].setdefault(net, []).append(tx)
 
+    # a net with terminals in both rows takes one track, in the half of its
+    # more numerous terminals, where its longer drops pass no other drop
+    home = {}
+    for net in [net for net in nets["n"] if net in nets["p"] and net not in rails]:
+        order = "np" if len(nets["n"][net]) >= len(nets["p"][net]) else "pn"
+        for kind in order:
+            other = "p" if kind == "n" else "n"
+            clear = all(abs(tx - ox) >= REACH or (onet == net and abs(tx - ox) < 0.005)
+                        for tx in nets[other][net] for onet, ox, _, _ in drops[kind])
+            if clear:
+                home[net] = kind
+                nets[kind][net] += nets[other].pop(net)
+                break
+
     def half(net):
+        if net in home:
+            return home[net]
         return "n" if net in nets["n"] or net not in nets["p"] else "p"
 
     # met3 columns: capacitor tails, edge risers, rail risers and links
     columns3 = []
     keepout = [(RISERS["F0"] - 1.0, FIRST_GROUP - 0.5)]
+    keepout += [(RISERS[name] - 0.75, RISERS[name] + 0.75) for name in ("c2", "c3", "c4")]
     for (_, _, top, bottom, side), cx in mims:
         low, high, right = mim_span(side)
         keepout.append((cx - 1.5, cx + right + 0.4))
@@ -629,7 +652,7 @@ def draw_slice(layout, name, spec, columns, width=None):
     for kind in "np":
         edge, up, tap = base[kind]
         for net, tx, near, far in drops[kind]:
-            ty = track[kind][net]
+            ty = track[home.get(net, kind)][net]
             sheet.box("met1", tx - 0.115, edge + up * near, tx + 0.115, edge + up * far)
             sheet.box("met1", tx - WIRE / 2, edge + up * near, tx + WIRE / 2, ty)
             sheet.square("via1", tx, ty, 0.15)

@@ -27,7 +27,10 @@ Each failure met while designing the first cut, with its cause and the fix that 
 | SH0 turned off after SL1 turned on at a low rung. | b0b was driven by a regular nfet with 0.86 V of drive. | lvt xb1n. |
 | One mismatch sample gave -12.6 ns of dead time at the low rung. | a1 was pulled down by a minimum regular nfet at 0.86 V. | lvt xd1n. |
 | 2.02 V across SH0's restorer pair. | g0 leaks up to X1 during a long clock stop with SH0 on, and the next edge kicks it. | A 2 x 2 um MIM from h0 to X1. |
-| 1.96 to 2.17 V across a device after a converter powers up opposite to its input. | The ac-coupled kick past the rail on the first edge. | Open (pending item startup_overstress). |
+| 1.96 to 2.17 V across a device after a converter powers up opposite to its input. | The ac-coupled kick past the rail on the first edge. | Split into the two rows below. |
+| 1.865 V across slice 1's converter latch at 374 ns of the main run at tt (1.849 V at ff_hot), extracted. | The latch came up low against its input at the operating point, and the first edge kicked q 0.49 V below VL past the minimum pull-down keeper. | Pull-down keepers of 1.26 um, which clamp q: 1.664 V at tt and 1.649 V at ff_hot. |
+| In the forced-state start-up of pattern 2 at tt, 2.26 V across slice 4's converter latch in column b at 812 ns and 2.23 V across slice 3's in column a at 292 ns. | A latch that came up high is kicked about 0.8 V above VH. The coupled edge from the slice below rises 0.8 V in under 0.5 ns, which takes about 250 uA to clamp, and the starved pull-up keeper passes far less. | Open (pending item startup_overstress). Pull-up keepers of 1.26 um gave 2.10 V and of 2 um 2.03 V. A 2/0.35 lvt clamp with its gate on VH, in series with a device gated by qb, gave 2.13 V. The 1.26 um keepers failed a flip on the sagged ladder at ss_cold (q of slice 4 stayed at 0.26 of its span) and in 3 of 30 mismatch samples at ss_cold and 1 at tt, and the clamp's load on q failed three flips on the sagged ladder at ss_cold, so neither was kept. |
+| On the sagged ladder at ss_cold, 14 of 30 mismatch samples had one to four converters that did not flip and 13 gave no SH0 edge in the measured period. | In those samples q of slices 2 to 4 rests at 0.25 to 0.41 of its span in its low state. No row samples that pass. | Open. The counts are the same with the minimum pull-down keepers. |
 | nfet_01v8_lvt at l = 0.8 with 2 um fingers aborted the run at ss. | That size falls in a model bin with a negative pclm. | Other sizes. |
 
 ## Column layout
@@ -49,7 +52,7 @@ Each failure met while designing the first cut, with its cause and the fix that 
 | Slice 0 switched 230 to 275 ns after CK on the sagged ladder, within a half period of 200 ns. | Drawn wiring on y, cd, a1 and pp. | Shorter starving devices and wider pull-ups and stacks (SL0 at 189 ns, SH0 at 190 ns). |
 | One ss_cold sample kept the slice-0 converter's old state. | A wider xyp loaded u, and 1.6 fF of u to ub coupling kicked ub 0.15 V above X2. | xcu of 11 um and xun of 1.26 um. |
 | A wider xyn of 8 um slowed the CK-fall path by 15 ns. | Its drain loads y. | Back to 6 um. |
-| One column draws 1.48 pJ a period at tt on the extracted column, against 0.5 pJ. | About 700 fF of drawn wiring on the internal switching nets, where tracks run 60 to 80 um; the devices alone account for about 0.58 pJ. | Open (pending row driver_energy): aligning the NMOS and PMOS rows gave 1.36 pJ, the sizes that the other rows need brought it back to 1.48 pJ, and a wider track pitch, dropping the delay capacitors and a smaller PP stack each failed another row. A more compact floorplan is needed. |
+| One column draws 1.46 pJ a period at tt on the extracted column, against 0.5 pJ. | About 700 fF of drawn wiring on the internal switching nets, where tracks run 60 to 80 um; the devices alone account for about 0.58 pJ. | Open (pending row driver_energy): aligning the NMOS and PMOS rows gave 1.36 pJ, the sizes that the other rows need brought it back to 1.48 pJ, and a wider track pitch, dropping the delay capacitors and a smaller PP stack each failed another row. One track for each net with terminals in both rows, wherever its drops cross clear of other drops, and the clock risers c2 to c4 beside the converters took the internal wiring from 699.8 to 683.2 fF and gave 1.457 pJ. The first alone took it to 691.3 fF, and the c1 riser beside slice 0's converter as well to 681.1 fF, but then u of slice 0 missed its flip in 2 of 30 mismatch samples at ss_cold. Since the schematic alone draws 0.578 pJ, no floorplan meets the row without smaller devices or lower swings. |
 
 ## Brown-out detector
 
@@ -109,5 +112,8 @@ The first cut's ring had relaxation cores for its fast codes. It was replaced by
 | The efficiency search's start codes failed at tt and ss_cold with every code voided. | The command benches voided any run that printed an ngspice error line, and a failed measure prints one. | Only a missing co-simulator, an error on a netlist line or a time step too small void a run; a failed measure is a missing figure. |
 | Every command bench lost the clock converter once the column was simulated extracted. | The netlist assembly left out the whole file of a cell that the sign-off netlist supplies, with the files it includes, and the extracted column is flat. | Only the cell's own definition is left out. |
 | The forced-state and ramp benches named the column's inner nets as in the schematic. | The extracted column is flat and names xs1/q as xs1_q. | The benches use the extracted names. |
+| The forced-state overstress bench stopped at once. | signoff passes `--at pattern=0` as 0.0, which the bench read as an integer. | The bench reads the pattern as a number. |
+| The forced-state overstress deck stopped on undefined parameters (sel, act). | It lacked the controller settings and the settled V_X1 that the harness needs. | They are set as in the forced-state start-up deck. |
+| In the forced-state run of pattern 3 at tt, 1.94 V stood across every device of slice 2 at 6 us. | X4 - X2 had grown to 1.94 V, the same with and without the wider keepers; the cause has not been analysed. | Open. |
 | Both standby runs ran past signoff's 30-minute time-out. | The whole circuit gave no CK edge at code 0, so the deck went on to its longest window of 360 ms. | Windows of 10, 40 and 160 ms; the missing edges are open (pending row iq). |
 | The runaway bench at ff_hot never called the 4.0 V run settled. | It compares the means of the two halves of the last third of 40 us, which at 390 kHz are not whole periods, so the ripple leaves a few mV between them. | Open (pending row drop_shift). |
