@@ -91,13 +91,14 @@ def run(deck_text, folder, name, expected):
     return values
 
 
-def signoff_deck(body_path, parameters):
-    """A deck for the corner that signoff set: its header and cells, then the bench body."""
+def signoff_deck(body_path, parameters, extra=()):
+    """A deck for the corner that signoff set: its header and cells, the extra files, then the bench body."""
     header = os.environ["SIGNOFF_HEADER"]
     netlist = os.environ["SIGNOFF_NETLIST"]
     known = subcircuits(Path(netlist).read_text())
     settings = "\n".join(f".param {key} = {value}" for key, value in parameters.items())
+    added = "".join(flatten(path, known) + "\n" for path in extra)
     body = flatten(body_path, known).split("\n", 1)[1]
     body = re.sub(r"(?im)^\s*\.end\s*$", "", body)
     # the settings come last, so they override a default that the body gives
-    return f"* {Path(body_path).name}\n.include {header}\n.include {netlist}\n{body}\n{settings}\n.end\n"
+    return f"* {Path(body_path).name}\n.include {header}\n.include {netlist}\n{added}{body}\n{settings}\n.end\n"

@@ -132,3 +132,17 @@ def test_flatten_keeps_what_a_known_cell_file_includes(tmp_path):
     kept = spicerun.flatten(tmp_path / "top.sp", known=frozenset({"cell"}))
     assert ".subckt inner" in kept
     assert ".subckt cell" not in kept
+
+
+def test_signoff_deck_puts_extra_files_ahead_of_the_body(tmp_path, monkeypatch):
+    (tmp_path / "header.spice").write_text(".temp 27\n")
+    (tmp_path / "cells.spice").write_text(".subckt cell a b\nr1 a b 1\n.ends cell\n")
+    (tmp_path / "options.sp").write_text(".option reltol=3e-3\n")
+    (tmp_path / "body.sp").write_text("body title\nr2 a 0 1k\n.end\n")
+    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
+    plain = spicerun.signoff_deck(tmp_path / "body.sp", {"vdd": 4.0})
+    assert "reltol" not in plain
+    deck = spicerun.signoff_deck(tmp_path / "body.sp", {"vdd": 4.0}, [tmp_path / "options.sp"])
+    assert deck.index(".option reltol=3e-3") < deck.index("r2 a 0 1k") < deck.index(".param vdd = 4.0")
+    assert "body title" not in deck and deck.rstrip().endswith(".end")
