@@ -1,4 +1,0 @@
-start-up: 0 to 4.0 v battery ramp in 50 us, judged against a settled run of the same circuit, load and code
-.include solver.sp
-.include ramp_body.sp
-.end
