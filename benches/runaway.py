@@ -26,12 +26,21 @@ def next_guess(values):
     return values["vx1_late_v"] + (values["vx1_late_v"] - values["vx1_early_v"])
 
 
+def clocked(values):
+    return all(key in values for key in EXPECTED)
+
+
 def settled(values):
-    return abs(values["vx1_late_v"] - values["vx1_early_v"]) < SETTLED_V
+    return clocked(values) and abs(values["vx1_late_v"] - values["vx1_early_v"]) < SETTLED_V
 
 
 def collapsed(values):
-    return values["vx1_late_v"] < COLLAPSED_V
+    """A run whose clock stopped counts as collapsed, whatever V_X1 it ended at."""
+    return not clocked(values) or values["vx1_late_v"] < COLLAPSED_V
+
+
+def final_vx1(values):
+    return values["vx1_late_v"] if clocked(values) else values["vx1_end_v"]
 
 
 def settle(code, vbat, folder, name):
@@ -40,9 +49,13 @@ def settle(code, vbat, folder, name):
     for attempt in range(MOST_RUNS):
         parameters = {"vdd": vbat, "sel": code, "v1_settled": guess, "tstop": TSTOP}
         text = spicerun.signoff_deck(Path(__file__).parent / "eff_run.sp", parameters)
-        values = spicerun.run(text, folder, f"{name}_run{attempt}", EXPECTED)
-        print(f"{name} run {attempt}: start {guess:.4f} V, early {values['vx1_early_v']:.4f} V, "
-              f"late {values['vx1_late_v']:.4f} V at {values['f_khz']:.4g} kHz")
+        values = spicerun.run(text, folder, f"{name}_run{attempt}", ["vx1_end_v"])
+        if clocked(values):
+            print(f"{name} run {attempt}: start {guess:.4f} V, early {values['vx1_early_v']:.4f} V, "
+                  f"late {values['vx1_late_v']:.4f} V at {values['f_khz']:.4g} kHz")
+        else:
+            print(f"{name} run {attempt}: start {guess:.4f} V, fewer than three CK edges in the last third, "
+                  f"V_X1 {values['vx1_end_v']:.4f} V at the end")
         if settled(values) or collapsed(values):
             return values, settled(values)
         guess = next_guess(values)
@@ -56,7 +69,7 @@ def main():
     drops, moving = {}, []
     for name, vbat in BATTERIES.items():
         values, steady = settle(code, vbat, folder, name)
-        drops[name] = vbat / 6 - values["vx1_late_v"]
+        drops[name] = vbat / 6 - final_vx1(values)
         state = "settled" if steady else ("collapsed" if collapsed(values) else "still moving")
         print(f"{name}: {state}")
         print(f"drop_{name}_mv = {1e3 * drops[name]:.6g}")

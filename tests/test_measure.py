@@ -36,6 +36,23 @@ def test_step_down_without_clock_gives_no_figure():
     values = simulate("step_down_no_clock.sp")
     assert "efficiency_pct" not in values
     assert "vx1_mean_v" not in values
+    assert "vx1_late_v" not in values
+
+
+def test_step_down_end_voltage_with_and_without_clock():
+    assert simulate("step_down_no_clock.sp")["vx1_end_v"] == pytest.approx(0.6, abs=1e-6)
+    assert simulate("step_down_falling.sp")["vx1_end_v"] == pytest.approx(0.5, abs=1e-6)
+    assert simulate("step_down_rising.sp")["vx1_end_v"] == pytest.approx(0.6, abs=1e-6)
+
+
+def test_step_down_halves_hold_whole_periods():
+    values = simulate("step_down_falling.sp")
+    # edges near every whole us: 20 to 29 us is nine periods, split after four of them at 24 us,
+    # so the halves' means are V_X1 at 22 us and at 26.5 us
+    def vx1(t_us):
+        return 0.6 - 0.1 * t_us / 30
+    assert values["vx1_early_v"] == pytest.approx(vx1(22.0), abs=2e-4)
+    assert values["vx1_late_v"] == pytest.approx(vx1(26.5), abs=2e-4)
 
 
 @pytest.mark.parametrize("case, sign", [("step_down_falling.sp", 1), ("step_down_rising.sp", -1)])
