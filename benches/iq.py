@@ -70,6 +70,10 @@ def whole_periods(edges):
     return [later - earlier for earlier, later in zip(edges[1:EDGES_NEEDED - 1], edges[2:EDGES_NEEDED])]
 
 
+def steady(periods):
+    return max(periods) <= MOST_SPREAD * min(periods)
+
+
 def simulate(window, folder, attempt):
     text = spicerun.signoff_deck(Path(__file__).parent / "iq_run.sp", {"tstop": f"{window:.6g}"})
     return spicerun.run(text, folder, f"iq_window{attempt}", ["rising_edges"])
@@ -98,7 +102,7 @@ def main():
     # a clock that stalls and bursts leaves the ladder unsettled, and its average is no standby figure
     periods = whole_periods(edges)
     listed = ", ".join(f"{1e3 * period:.4g}" for period in periods)
-    if max(periods) > MOST_SPREAD * min(periods):
+    if not steady(periods):
         print(f"the three periods after the discarded one ({listed} ms) differ by more than "
               f"{100 * (MOST_SPREAD - 1):.0f}%, so the clock is not steady and there is no standby figure")
         return 0

@@ -42,3 +42,14 @@ def test_edge_times_fail_on_a_missing_or_garbled_list():
         iq.edge_times({"rising_edges": 2, "edge_1": 1e-3})
     with pytest.raises(spicerun.MissingFigure):
         iq.edge_times({"rising_edges": 2, "edge_1": 2e-3, "edge_2": 1e-3})
+
+
+@pytest.mark.parametrize("periods, expected", [
+    ([5.0e-3, 5.1e-3, 4.9e-3], True),
+    ([4.9e-3, 5.1e-3, 5.0e-3], True),
+    ([4.988e-3, 0.047e-3, 4.817e-3], False),
+    ([44.51e-3, 1.463e-3, 1.371e-3], False),
+    ([1.371e-3, 1.463e-3, 44.51e-3], False),
+])
+def test_steady_needs_three_periods_within_20_percent(periods, expected):
+    assert iq.steady(periods) is expected
