@@ -13,6 +13,7 @@ import spicerun  # noqa: E402
 
 BENCHES = Path(__file__).resolve().parent
 LATEST_LOAD_EN_US = 100
+START_MOST_V = 0.05
 
 
 def settle_error_pct(vx1_settled, vx1_at_250us, load_en_us):
@@ -36,7 +37,9 @@ def main(tolerances):
     reference = simulate("settled", extra, folder, ["vx1_settled_v"])
     print(f"vx1_settled_v = {reference['vx1_settled_v']:.6g}")
 
-    start = simulate("start", extra, folder, ["vx1_at_250us_v"])
+    start = simulate("start", extra, folder, ["vx1_at_250us_v", "vbat_start_v"])
+    if start["vbat_start_v"] > START_MOST_V:
+        raise spicerun.SimulationError(f"the start-up run began at VBAT = {start['vbat_start_v']:.3g} V, not from zero")
     load_en_us = start.get("load_en_us")
     if load_en_us is None:
         print("LOAD_EN never rose")
@@ -47,6 +50,12 @@ def main(tolerances):
     else:
         print("slice 4 of column a never switched, so no start-up time")
     print(f"vx1_at_250us_v = {start['vx1_at_250us_v']:.6g}")
+    if "vx1_at_240us_v" in start:
+        print(f"V_X1 moved {1e3 * (start['vx1_at_250us_v'] - start['vx1_at_240us_v']):.3g} mV from 240 to 250 us")
+    levels = ("mode1_end_v", "mode0_end_v", "bod_low_end_v", "xgood_end_v")
+    if all(key in start for key in levels):
+        print("at 252 us: MODE1 {:.3g} V, MODE0 {:.3g} V, BOD_LOW {:.3g} V, XGOOD {:.3g} V".format(
+            *(start[key] for key in levels)))
 
     error = settle_error_pct(reference["vx1_settled_v"], start["vx1_at_250us_v"], load_en_us)
     if error is None:

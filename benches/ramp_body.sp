@@ -1,8 +1,7 @@
 * start-up circuit shared by the settled reference (settled = 1) and the ramp from zero (settled = 0)
-* the command bench sets settled and includes the solver settings or leaves them out
+* the including deck sets settled, and the command bench adds the solver settings or leaves them out
 .param ovr = 1 sel = 15 awake = 1 act = 15 hrv = 15
 .param v1_settled = {0.93*vdd/6}
-.param settled = 1
 .include pmu_harness.sp
 .include settle.sp
 .param ic_scale = {settled}
@@ -25,3 +24,4 @@ vgate gate_s 0 {vd0}
 rgate_s gate_s GATE {1k + (1 - settled)*1e12}
 
 .save v(VX1) v(VBAT) v(LOAD_EN) v(xpmu.X4) v(xpmu.xladder.xa.xs4_pn) v(xpmu.xladder.xa.xs4_pp)
+.save v(MODE0) v(MODE1) v(BOD_LOW) v(xpmu.XGOOD)

@@ -4,6 +4,8 @@ start-up: 0 to 4.0 v battery ramp in 50 us, reset released at its end, 10 ua loa
 
 .control
 tran 10n 252u
+let vbat_start = v(VBAT)[0]
+echo "vbat_start_v = $&vbat_start"
 let vbat_end = v(VBAT)[length(time) - 1]
 let d0_mid = vbat_end/6
 
@@ -44,6 +46,19 @@ end
 
 meas tran vx1_at avg v(VX1) from=248u to=250u
 echo "vx1_at_250us_v = $&vx1_at"
+meas tran vx1_before avg v(VX1) from=238u to=240u
+echo "vx1_at_240us_v = $&vx1_before"
+
+* controller state at the end, for a load_en that never rose
+let last = length(time) - 1
+let mode0_end = v(MODE0)[last]
+let mode1_end = v(MODE1)[last]
+let bod_low_end = v(BOD_LOW)[last]
+let xgood_end = v(xpmu.XGOOD)[last]
+echo "mode0_end_v = $&mode0_end"
+echo "mode1_end_v = $&mode1_end"
+echo "bod_low_end_v = $&bod_low_end"
+echo "xgood_end_v = $&xgood_end"
 rusage all
 .endc
 .end
