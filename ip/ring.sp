@@ -271,8 +271,9 @@ xdb X2 GND SEL2 CB ring_d0inv
 xdc X2 GND SEL1 SEL2 CC ring_d0nor
 
 * run, inverted on R0
+* the nfet is wide because the hold devices' drains swing the full X2 and kick RUNB up
 xrbp RUNB RUN X1 X1 sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xrbn RUNB RUN GND GND sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xrbn RUNB RUN GND GND sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * fast ring, codes 8 to 15, on D0
 xamp X2 GND SEL3 VR VREF G ring_amp
