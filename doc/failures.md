@@ -95,7 +95,7 @@ The first cut's ring had relaxation cores for its fast codes. It was replaced by
 | With footers at 3 times the headers the D0 three-stage ring swung only 0.1 to 0.7 V at tt, its off pfets conducted, and it ran 2.5 times faster than the five-stage ring, so codes 13 and 14 were out of order. | A rising node is starved three times harder than a falling one and turns round before it reaches X2. | Regular-vt pfet switches, which stay shut at the partial high level, and a 2.2 um MIM capacitor on n3, which brings the ratio to about 1.4. |
 | A regular-vt inverter as the fast ring's tap never switched on the partial swing. | Its trip point sat near half of X2, above the ring's high level at tt and ff_hot. | A tap built as a ring stage with its header and no footer, so it trips where the ring's stages do. |
 | A cross-coupled level shifter for RUN did not flip at ss_cold with V_X1 = 0.50 V and X2 = 1.03 V, nor at ff_hot with V_X1 = 0.30 V. | An lvt nfet driven at V_X1 fights a pfet driven at the full X2, and the pfet must also be strong enough to pull the output up. | No shifter. RUN's R0 complement drives two nfets that hold n3 and n6 low, so no D0 pfet sees a V_X1-level gate. |
-| The decoder fault, as first written, would no longer fail clock15_top. | The exchanged stage select alone gives the five-stage ring, which on D0 runs only about 1.4 times slower than the three-stage one (5.24 against 7.25 MHz at tt with V_X1 = VBAT/6, in a design run of the ring alone), so it stays above 1 MHz. | The planted fault also drives the node banks from the raw select lines. On a patched copy, clock15 at tt gave 0.598 MHz. |
+| The decoder fault, as first written, would no longer fail clock15_top. | The exchanged stage select alone gives the five-stage ring, which on D0 runs only about 1.4 times slower than the three-stage one (5.34 against 7.23 MHz at tt with V_X1 = VBAT/6, in a design run of the ring alone), so it stays above 1 MHz. | The planted fault also drives the node banks from the raw select lines. On a patched copy, clock15 at tt gave 0.598 MHz. |
 | In the droop run at ss_cold and 3.4 V the fast ring ran but CK rose only to 0.1 to 0.33 V, V_X1 collapsed and no CK edge came after 13 us. | RUNB sat at 0.15 to 0.35 V instead of ground: the hold nfets' drains swing the full X2 and kicked it up through their overlap capacitance against a 0.42 um pull-down, so the hold nfets half-conducted and disturbed the ring. | The RUNB pull-down widened to 2 um. Under ngspice's default settings the droop deck then gave 0.521 V at 2.75 MHz, but under signoff's start-up file it stops at 4 ns with a time step too small (at 2.4 ns, on node xpmu.xbod.lcm, with a 1 um pull-down). Open (pending row vx1_3v4). |
 
 ## Whole circuit
