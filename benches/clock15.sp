@@ -47,9 +47,11 @@ cppb ppb 0 2f
 .control
 * each condition counts rising edges of CK through half of V_X1 between t0 and t1;
 * with two or more edges the frequency comes from the first and last, else from the count.
-* the sagged condition needs a 3 ms window to see a few edges of 1 kHz; it is most of the run.
+* the sagged condition runs 20 us first and takes a 3 ms window, long enough for a few
+* edges of 1 kHz, only when the short one saw fewer than five edges
 let cond = 0
-while cond < 4
+let sag_found = 0
+while cond < 5
   if cond = 0
     alterparam vx1 = {0.9*vdd/6}
     alterparam vx2 = {1.83*vdd/6}
@@ -71,50 +73,67 @@ while cond < 4
   if cond = 3
     alterparam vx1 = 0.30
     alterparam vx2 = 0.69
+    let t0 = 5e-6
+    let t1 = 25e-6
+  end
+  if cond = 4
     let t0 = 0.1e-3
     let t1 = 3.1e-3
   end
-  reset
-  let tmax = (t1 - t0)/4000
-  tran $&tmax $&t1 0 $&tmax
+  if sag_found = 0
+    reset
+    let tmax = (t1 - t0)/4000
+    tran $&tmax $&t1 0 $&tmax
 
-  let n = length(time)
-  let th = 0.5*v(x1r)[n-1]
-  let hi = v(ck) gt th
-  let up = hi[1,n-1] gt hi[0,n-2]
-  let te = time[1,n-1]
-  let inwin = (te ge t0) * (te le t1)
-  let upw = up*inwin
-  let cnt = mean(upw)*length(upw)
-  let tlast = vecmax(te*upw)
-  let tfirst = vecmin(te*upw + 1e3*(1 - upw))
-  let freq = cnt/(t1 - t0)
-  if cnt > 1
-    let freq = (cnt - 1)/(tlast - tfirst)
-  end
+    let n = length(time)
+    let th = 0.5*v(x1r)[n-1]
+    let hi = v(ck) gt th
+    let up = hi[1,n-1] gt hi[0,n-2]
+    let te = time[1,n-1]
+    let inwin = (te ge t0) * (te le t1)
+    let upw = up*inwin
+    let cnt = mean(upw)*length(upw)
+    let tlast = vecmax(te*upw)
+    let tfirst = vecmin(te*upw + 1e3*(1 - upw))
+    let freq = cnt/(t1 - t0)
+    if cnt > 1
+      let freq = (cnt - 1)/(tlast - tfirst)
+    end
 
-  if cond = 0
-    let f_top_mhz = freq/1e6
-    echo "f_top_mhz = $&f_top_mhz"
-    let dt = time[1,n-1] - time[0,n-2]
-    let i1 = i(vix1)[1,n-1]
-    let i2 = i(vix2)[1,n-1]
-    let i_x1_code15_ua = 1e6*mean(i1*dt*inwin)*length(dt)/(t1 - t0)
-    let i_x2_code15_ua = 1e6*mean(i2*dt*inwin)*length(dt)/(t1 - t0)
-    echo "i_x1_code15_ua = $&i_x1_code15_ua"
-    echo "i_x2_code15_ua = $&i_x2_code15_ua"
-  end
-  if cond = 1
-    let f_low_mhz = freq/1e6
-    echo "f_low_mhz = $&f_low_mhz"
-  end
-  if cond = 2
-    let f_droop_mhz = freq/1e6
-    echo "f_droop_mhz = $&f_droop_mhz"
-  end
-  if cond = 3
-    let f_sag_khz = freq/1e3
-    echo "f_sag_khz = $&f_sag_khz"
+    if cond = 0
+      let f_top_mhz = freq/1e6
+      echo "f_top_mhz = $&f_top_mhz"
+      let dt = time[1,n-1] - time[0,n-2]
+      let i1 = i(vix1)[1,n-1]
+      let i2 = i(vix2)[1,n-1]
+      let i_x1_code15_ua = 1e6*mean(i1*dt*inwin)*length(dt)/(t1 - t0)
+      let i_x2_code15_ua = 1e6*mean(i2*dt*inwin)*length(dt)/(t1 - t0)
+      echo "i_x1_code15_ua = $&i_x1_code15_ua"
+      echo "i_x2_code15_ua = $&i_x2_code15_ua"
+    end
+    if cond = 1
+      let f_low_mhz = freq/1e6
+      echo "f_low_mhz = $&f_low_mhz"
+    end
+    if cond = 2
+      let f_droop_mhz = freq/1e6
+      echo "f_droop_mhz = $&f_droop_mhz"
+    end
+    if cond > 2
+      if cnt > 4
+        let sag_found = 1
+      end
+      if sag_found = 1
+        let f_sag_khz = freq/1e3
+        echo "f_sag_khz = $&f_sag_khz"
+      end
+      if cond = 4
+        if sag_found = 0
+          let f_sag_khz = freq/1e3
+          echo "f_sag_khz = $&f_sag_khz"
+        end
+      end
+    end
   end
   let cond = cond + 1
 end
