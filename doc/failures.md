@@ -128,3 +128,8 @@ The first cut's ring had relaxation cores for its fast codes. It was replaced by
 | In every settled whole-circuit run the controller never left reset: CKB never toggled, BOD_LOW read 0 and LOAD_EN never rose, and the overload run at tt sat at the recovery code for its 120 us (20 minutes of one core). | The benches held RSTN low from time zero. The co-simulator sees no edge in a level held from the start, and the controller's flops clear on the falling edge of rstn, so they stayed unknown. The main and efficiency benches hid it, because their code comes from the override. | Settled benches pulse RSTN low at 60 ns and release it at 0.25 us; the controller then reaches Operational about 2 us after reset at tt. |
 | With every clock converter of column a forced low and column b high (forced-state pattern 0), the main run at tt gave no CK edge, and V_X1 fell from 0.64 V to below ground under the ideal 10 uA load. | The forced states short rungs through both columns for the first 0.1 us (V_X1 falls 90 mV), the reference then starts from a grounded G, the fast ring runs nearly unstarved with a small swing, FB never rises and the output nor holds M high. | Open (pending item review_runs); the same start as the droop run at ss_cold. |
 | A deck copied out of a signoff run and run by hand gave another result than the same deck under signoff (the overload run at tt kept its clock by hand and lost it under signoff). | signoff's start-up file sets ngbehavior=hsa, numdgt and num_threads, and a hand run without it solves another circuit. | Hand runs of a signoff deck set SPICE_USERINIT_DIR to the run's spice folder. |
+| The first two ramp runs as two processes simulated the settled circuit, with the battery at 4 V from the start. | The shared circuit file kept `.param settled = 1` after the start-up deck had set 0, and ngspice keeps the last `.param`. | Each deck sets the value itself, a project test holds that, and the ramp bench refuses a start-up run that does not begin at VBAT = 0. |
+| The standby bench's second window came out shorter than its first. | Two CK edges 35 us apart at 1.8 ms read as a 35 us period. | The quiet gap after the last edge bounds the period from below. |
+| The standby bench gives no figure at tt. | CK at code 0 is not a steady clock in the whole circuit: at 4.1 V each slow-ring transition gave 2 or 3 full-swing edges within 50 us, and at 3.1 V CK stalled high for 44 ms while V_X1 sagged to 0.30 V. The slow ring's output stage has no hysteresis while V_X1 steps at each CK edge. | Open (pending row iq). |
+| The runaway bench gives no drop_shift at tt. | At 4.0 V V_X1 still drifted 1.1 to 4.2 mV between whole-period halves after three runs of 40 us, over only 3 or 4 periods at code 10, and at 3.1 V the clock stopped. | Open (pending row drop_shift). |
+| The ramp's settled reference took 600 s under ngspice's default tolerances against 173 s under CI's. | Default reltol and no device bypass. | Open (pending item tolerances): the start-up run under the default tolerances, about two hours, has not run. |
