@@ -35,12 +35,11 @@ vinj pinj 0 dc 0 ac 1
 xamps x2s 0 en vrs vref gs ring_amp
 xbiass x1 x2s 0 en enb gs vrs vbps vbns ring_bias
 
-* gate capacitance of the fast ring's headers (seven of 6/1, on X2) and footers (six of
-* 9/1) on each copy, by gate area
-xhl vbp x2r sky130_fd_pr__cap_mim_m3_1 w=7.5 l=7.5
-xfl vbn 0 sky130_fd_pr__cap_mim_m3_1 w=6.7 l=6.7
-xhls vbps x2s sky130_fd_pr__cap_mim_m3_1 w=7.5 l=7.5
-xfls vbns 0 sky130_fd_pr__cap_mim_m3_1 w=6.7 l=6.7
+* gate capacitance of the fast ring's headers and footers on each copy
+xhl vbp x1 sky130_fd_pr__cap_mim_m3_1 w=9 l=9
+xfl vbn 0 sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+xhls vbps x1 sky130_fd_pr__cap_mim_m3_1 w=9 l=9
+xfls vbns 0 sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 
 .control
 * loop gain at the corner's rungs, from the settled operating point

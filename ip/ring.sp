@@ -1,6 +1,4 @@
-* ring oscillator: fast core on D0 (GND to X2), slow core and last clock stages on R0 (GND to X1)
-
-* slow ring on R0
+* ring oscillator, run and buffered on R0 (GND to X1)
 
 * starved inverter
 * header and footer mirror VBP and VBN, so both edges are starved and the trip point
@@ -56,97 +54,9 @@ x5 X1 GND VBP VBN n4 n5 ring_inv wh={wh} lh={lh} lp={lp} wp={wp2} wn={wn2} lsw={
 x6 X1 GND VBP VBN n5 n6 ring_inv wh={wh} lh={lh} lp={lp} wp={wp2} wn={wn2} lsw={lsw} wf={wf} lf={lf}
 .ends ring_core
 
-* slow ring node load
-.subckt ring_bank1 Y GND A params: ca=15 cf=5.2
-xcf Y GND sky130_fd_pr__cap_mim_m3_1 w={cf} l={cf}
-xca Y ba sky130_fd_pr__cap_mim_m3_1 w={ca} l={ca}
-xsa ba A GND GND sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-cba ba GND {0.01*2e-15*ca*ca}
-.ends ring_bank1
-
-* fast ring on D0
-* the switches are regular vt: with the full D0 swing on their gates they are never the
-* limit, and their thresholds keep the off pfet of a high node shut
-
-* starved inverter
-.subckt fast_inv X2 GND VBP VBN A Y
-+ params: wh=6 wp=0.42 wn=0.42 wf=9
-xh hd VBP X2 X2 sky130_fd_pr__pfet_01v8_lvt w={wh} l=1 ad={0.29*wh} as={0.29*wh} pd={2*wh+0.58} ps={2*wh+0.58}
-xp Y A hd X2 sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*wp+0.58} ps={2*wp+0.58}
-xn Y A ft GND sky130_fd_pr__nfet_01v8 w={wn} l=1 ad={0.29*wn} as={0.29*wn} pd={2*wn+0.58} ps={2*wn+0.58} $ l = 1 sets the trip point
-xf ft VBN GND GND sky130_fd_pr__nfet_01v8_lvt w={wf} l=1 ad={0.29*wf} as={0.29*wf} pd={2*wf+0.58} ps={2*wf+0.58}
-cw Y GND 1.5f
-.ends fast_inv
-
-* starved nor, F high forces Y low and parks the branch behind it
-.subckt fast_nor X2 GND VBP VBN A F Y
-+ params: wh=6 wp=0.42 wn=0.42 wf=9
-xh hd VBP X2 X2 sky130_fd_pr__pfet_01v8_lvt w={wh} l=1 ad={0.29*wh} as={0.29*wh} pd={2*wh+0.58} ps={2*wh+0.58}
-xpf sg F hd X2 sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xp Y A sg X2 sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*wp+0.58} ps={2*wp+0.58}
-xn Y A ft GND sky130_fd_pr__nfet_01v8 w={wn} l=1 ad={0.29*wn} as={0.29*wn} pd={2*wn+0.58} ps={2*wn+0.58}
-xnf Y F GND GND sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xf ft VBN GND GND sky130_fd_pr__nfet_01v8_lvt w={wf} l=1 ad={0.29*wf} as={0.29*wf} pd={2*wf+0.58} ps={2*wf+0.58}
-cw Y GND 1.5f
-.ends fast_nor
-
-* enable stage, Y = nand(EN, A or B); EN low holds Y high with the bias off
-.subckt fast_nand X2 GND VBP VBN EN A B Y
-+ params: wh=6 wp=0.42 wn=0.42 wf=9
-xh hd VBP X2 X2 sky130_fd_pr__pfet_01v8_lvt w={wh} l=1 ad={0.29*wh} as={0.29*wh} pd={2*wh+0.58} ps={2*wh+0.58}
-xpb sg B hd X2 sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*wp+0.58} ps={2*wp+0.58}
-xpa Y A sg X2 sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*wp+0.58} ps={2*wp+0.58}
-xpe Y EN X2 X2 sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xna Y A me GND sky130_fd_pr__nfet_01v8 w={wn} l=1 ad={0.29*wn} as={0.29*wn} pd={2*wn+0.58} ps={2*wn+0.58}
-xnb Y B me GND sky130_fd_pr__nfet_01v8 w={wn} l=1 ad={0.29*wn} as={0.29*wn} pd={2*wn+0.58} ps={2*wn+0.58}
-xne me EN ft GND sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.52 ps=2.52
-xf ft VBN GND GND sky130_fd_pr__nfet_01v8_lvt w={wf} l=1 ad={0.29*wf} as={0.29*wf} pd={2*wf+0.58} ps={2*wf+0.58}
-cw Y GND 1.5f
-.ends fast_nand
-
-* three stages (Y n2 n3) while SHORT is high, five (Y n2 n4 n5 n6) while LONG is high
-* the three-stage ring swings only part of the rail at footers of 3 times the headers,
-* which made it 2.5 times faster than the five-stage ring; the capacitor on n3 brings
-* that to about 1.4
-* RUNB arrives at V_X1 levels and drives nfets alone. while it is high, n3 and n6 are
-* held low, so Y rests high; RUN rising releases them and launches one edge
-.subckt fast_core X2 GND RUNB EN VBP VBN SHORT LONG Y n2 n3 n4 n5 n6
-x1 X2 GND VBP VBN EN n3 n6 Y fast_nand
-x2 X2 GND VBP VBN Y n2 fast_inv
-x3 X2 GND VBP VBN n2 LONG n3 fast_nor
-x4 X2 GND VBP VBN n2 SHORT n4 fast_nor
-x5 X2 GND VBP VBN n4 n5 fast_inv
-x6 X2 GND VBP VBN n5 n6 fast_inv
-xc3 n3 GND sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2
-xr3 n3 RUNB GND GND sky130_fd_pr__nfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xr6 n6 RUNB GND GND sky130_fd_pr__nfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
-.ends fast_core
-
-* tap of the fast ring: a stage with a header and no footer, so it trips where the
-* ring's stages do and its output swings the full D0 rail
-.subckt fast_tap X2 GND VBP A Y
-xh hd VBP X2 X2 sky130_fd_pr__pfet_01v8_lvt w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xp Y A hd X2 sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xn Y A GND GND sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-.ends fast_tap
-
-.subckt ring_d0buf X2 GND A Y params: wp=0.42 wn=0.42
-xp Y A X2 X2 sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*wp+0.58} ps={2*wp+0.58}
-xn Y A GND GND sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*wn+0.58} ps={2*wn+0.58}
-.ends ring_d0buf
-
-* last clock stage on R0, Y = nor(A, B)
-* A comes from D0, so its nfet sees the full X2 drive and its pfet is shut hard when high
-.subckt ring_last X1 GND A B Y params: wp=8 wna=3 wnb=8
-xpb m B X1 X1 sky130_fd_pr__pfet_01v8_lvt w={wp} l=0.35 ad={0.29*wp} as={0.29*wp} pd={2*wp+0.58} ps={2*wp+0.58}
-xpa Y A m X1 sky130_fd_pr__pfet_01v8_lvt w={wp} l=0.35 ad={0.29*wp} as={0.29*wp} pd={2*wp+0.58} ps={2*wp+0.58}
-xna Y A GND GND sky130_fd_pr__nfet_01v8_lvt w={wna} l=0.15 ad={0.29*wna} as={0.29*wna} pd={2*wna+0.58} ps={2*wna+0.58}
-xnb Y B GND GND sky130_fd_pr__nfet_01v8_lvt w={wnb} l=0.35 ad={0.29*wnb} as={0.29*wnb} pd={2*wnb+0.58} ps={2*wnb+0.58}
-.ends ring_last
-
-* fast ring node load, switched in by A, B and C
+* fast ring node load, 1, 2.78, 7.7 or 21.4 times the node with A, B, C low
 * the switches sit at the bottom plates, which carry the estimated 1% parasitic
-.subckt ring_bank3 Y GND A B C params: ca=1.78 cb=3.74 cc=5
+.subckt ring_bank3 Y GND A B C params: ca=2.4 cb=5.05 cc=6.75
 xca Y ba sky130_fd_pr__cap_mim_m3_1 w={ca} l={ca}
 xsa ba A GND GND sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xcb Y bb sky130_fd_pr__cap_mim_m3_1 w={cb} l={cb}
@@ -157,6 +67,14 @@ cba ba GND {0.01*2e-15*ca*ca}
 cbb bb GND {0.01*2e-15*cb*cb}
 cbc bc GND {0.01*2e-15*cc*cc}
 .ends ring_bank3
+
+* slow ring node load
+.subckt ring_bank1 Y GND A params: ca=15 cf=5.2
+xcf Y GND sky130_fd_pr__cap_mim_m3_1 w={cf} l={cf}
+xca Y ba sky130_fd_pr__cap_mim_m3_1 w={ca} l={ca}
+xsa ba A GND GND sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+cba ba GND {0.01*2e-15*ca*ca}
+.ends ring_bank1
 
 * reference amplifier on D0, five-transistor ota
 * part of the tail is gated by the resistor node, so G slews up fast after the node's
@@ -178,7 +96,7 @@ cwd d1 GND 1f
 .ends ring_amp
 
 * fast bias: the amplifier forces VREF across xr through the pass device, and the
-* same gate G feeds the footer reference; both references sit on D0 with the core
+* same gate G feeds the footer reference
 * EN low opens the source switch and grounds G, so every branch is off and the loop
 * restarts from a full-on pass device when EN rises
 .subckt ring_bias X1 X2 GND EN ENB G VR VBP VBN
@@ -196,19 +114,17 @@ xfb1 G X1 fb1 GND sky130_fd_pr__nfet_01v8 w=0.42 l=12.5 ad=0.1218 as=0.1218 pd=1
 xfb2 fb1 fb1 fb2 GND sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xfb3 fb2 EN GND GND sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* footer and header references, a quarter of the pass device each
-* the branches stay small because they draw from X2 at every code; the footers mirror
-* 9 to 1 and the headers 3 to 1, so footers carry 3 times the headers
-xd0 VBN G xs X2 sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xnd VBN VBN GND GND sky130_fd_pr__nfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xcp VBP VBN GND GND sky130_fd_pr__nfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xpd VBP VBP X2 X2 sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* footer reference at 2.58 times the resistor current, header reference from it
+xd0 VBN G xs X2 sky130_fd_pr__pfet_01v8_lvt w=10.3 l=1 ad=2.99 as=2.99 pd=21.18 ps=21.18
+xnd VBN VBN GND GND sky130_fd_pr__nfet_01v8_lvt w=2.5 l=1 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ half a footer
+xcp VBP VBN GND GND sky130_fd_pr__nfet_01v8_lvt w=2.5 l=1 ad=0.725 as=0.725 pd=5.58 ps=5.58
+xpd VBP VBP X1 X1 sky130_fd_pr__pfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 1.6 headers, footers carry 3.2 times the headers
 
 * hot trim
-* the leak of xbl reaches what xbm can sink only near the fast hot corner, where it
-* steals up to three quarters of the footer reference; at ss and 0 C it takes nothing.
-* this offsets the faster switches and lower resistor at ff and 70 C.
-xbl bm VBN VBN VBN sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* the leak of xbl reaches what xbm can sink only near the fast hot corner, where xbm
+* then takes about half of the footer reference; at typical it takes 2% and at ss and
+* 0 C nothing. this offsets the faster switches and lower resistor at ff and 70 C.
+xbl bm VBN VBN VBN sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xbm bm VBN GND GND sky130_fd_pr__nfet_01v8_lvt w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
 cwg G GND 2f
@@ -270,15 +186,10 @@ xda X2 GND SEL1 CA ring_d0inv
 xdb X2 GND SEL2 CB ring_d0inv
 xdc X2 GND SEL1 SEL2 CC ring_d0nor
 
-* run, inverted on R0
-* the nfet is wide because the hold devices' drains swing the full X2 and kick RUNB up
-xrbp RUNB RUN X1 X1 sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xrbn RUNB RUN GND GND sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-
-* fast ring, codes 8 to 15, on D0
+* fast ring, codes 8 to 15
 xamp X2 GND SEL3 VR VREF G ring_amp
 xbias X1 X2 GND SEL3 SLOW G VR FBP FBN ring_bias
-xfast X2 GND RUNB SEL3 FBP FBN SEL0 LONG FY F2 F3 F4 F5 F6 fast_core
+xfast X1 GND RUN SEL3 FBP FBN SEL0 LONG FY F2 F3 F4 F5 F6 ring_core
 xfc1 FY GND CA CB CC ring_bank3
 xfc2 F2 GND CA CB CC ring_bank3
 xfc3 F3 GND CA CB CC ring_bank3
@@ -297,37 +208,29 @@ xsc4 S4 GND CB ring_bank1
 xsc5 S5 GND CB ring_bank1
 xsc6 S6 GND CB ring_bank1
 
-* fast pre-drivers on D0
-* the ring not selected rests with its run stage high, so FB and SB rest low
-xft X2 GND FBP FY FB fast_tap
-xc1 X2 GND FB SLOW C1 ring_d0nor
-xc2 X2 GND C1 C2 ring_d0buf wp=0.84 wn=0.42
-xc3 X2 GND C2 C3 ring_d0buf wp=2 wn=1
-xd1 X2 GND FB D1 ring_d0buf wp=0.84 wn=0.42
-xd2 X2 GND D1 D2 ring_d0buf wp=2 wn=1
-
-* slow path on R0
+* output select
+* the ring not selected rests with its run stage high, so M is the and of both
 * the slow ring swings only to about 0.3 V at ss and 0 C, so its tap has a low threshold
+xof X1 GND FY FB ring_buf wp=0.6 wn=1.5
 xosp SB SY X1 X1 sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xosn SB SY GND GND sky130_fd_pr__nfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xs1 X1 GND SB SB1 ring_buf wp=0.84 wn=2
-xs2 X1 GND SB1 SB2 ring_buf wp=2 wn=5
-xq X1 GND SB2 SEL3 Q ring_nor2
+xmo X1 GND FB SB M ring_nor2
 
-* last stages on R0, CK low while RUN is low
-* CKN takes one stage fewer than CK on either path, so it leads by one buffer delay
-xck X1 GND C3 Q CK ring_last wp=8 wna=3 wnb=8
-xckn X1 GND D2 SB2 CKN ring_last wp=6 wna=2 wnb=6
+* clock buffers, CK low while RUN is low
+* CKN takes one stage fewer than CK, so it leads by one buffer delay
+xb1 X1 GND M C1 ring_buf wp=0.84 wn=2
+xb2 X1 GND C1 C2 ring_buf wp=2 wn=5
+xb3 X1 GND C2 CK ring_buf wp=5 wn=14
+xb4 X1 GND M D1 ring_buf wp=0.84 wn=2
+xb5 X1 GND D1 CKN ring_buf wp=3.5 wn=9
 
 * estimated wire loads
 cwfb FB GND 1f
 cwsb SB GND 1f
+cwm M GND 1f
 cwc1 C1 GND 1f
 cwc2 C2 GND 1f
-cwc3 C3 GND 1f
 cwd1 D1 GND 1f
-cwd2 D2 GND 1f
-cwq Q GND 1f
 cwck CK GND 5f
 cwckn CKN GND 5f
 .ends ring

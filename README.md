@@ -120,12 +120,12 @@ The project needs the sign-off command `signoff`, which is installed on the proj
 | gate driver slices and clock converter | `ip/gate_driver.sp` | Dk |
 | non-overlap generator | `ip/nonoverlap.sp` | Dk |
 | ladder (two columns, 2.0 nF of MIM, tub junctions) | `ip/ladder.sp` | all |
-| ring oscillator | `ip/ring.sp` | fast core, pre-drivers and reference on D0, slow core and last clock stages on R0 |
+| ring oscillator | `ip/ring.sp` | R0, reference on D0 |
 | brown-out detector and XGOOD | `ip/bod.sp` | D0 |
 | mode controller | `rtl/pmu_ctrl.sv` | D0 |
 | top level | `ip/pmu.sp` | all |
 
-The ring is a current-starved ring with stage-count select on every code. The fast codes (8 to 15) run three or five stages on D0 with switched node capacitance, starved on both edges by a current of VREF across a 1150 um res_xhigh_po resistor, forced by a small amplifier and mirrored onto the core, so the current depends on neither the rungs nor the battery. Their nodes swing up to X2, so the switches see twice the gate drive that V_X1 gives. While RUN is low, its R0 complement holds two nodes of the fast core low, so the core rests with CK low, and RUN rising launches one edge. The slow codes (0 to 7) run the R0 core starved by a chain of long devices gated at V_X1, with a RUN-gated NAND stage. The fast ring's pre-drivers run on D0 and the slow ring's on R0, and they meet in the last CK and CKN stages, two R0 nor gates that swing GND to V_X1. The ring holds 158 MOSFETs, against 509 in the first cut's relaxation cores.
+The ring is a current-starved ring with stage-count select on every code. A RUN-gated NAND stage holds CK low while RUN is low and launches one edge when it rises. The fast codes (8 to 15) run three or five stages with switched node capacitance, starved on both edges by a current of VREF across a 1150 um res_xhigh_po resistor, forced by a small amplifier on D0 and mirrored onto R0. The slow codes (0 to 7) run the same core starved by a chain of long devices gated at V_X1. The ring holds 150 MOSFETs, against 509 in the first cut's relaxation cores.
 
 The column is drawn by `layout/column.py` as five slices stacked rung to rung on shared straps, each NMOS above the lowest rung in its slice's deep n-well tub, with the ac-coupling MIMs beside their latches. Every whole-circuit bench simulates the extracted column. A picture of the layout is in `doc/column_layout.png`.
 

@@ -91,17 +91,11 @@ The first cut's ring had relaxation cores for its fast codes. It was replaced by
 | In the whole circuit at ss_cold and 3.4 V the reference sat with its resistor node at 0.13 V and G at 0.42 V for tens of us, and V_X1 collapsed under its load. | The controller's outputs are zero at the operating point, so the reference is enabled from a grounded G; the node overshot, the tail half gated by the node slewed G up, and the regular-vt half gated by VREF passed only 10 nA at ss and 0 C to bring it back. | The VREF-gated half of the tail is lvt (two 0.42/8 in series, about 40 nA at ss_cold); ring_bias then gave 13 to 15 us of start-up and 50 to 62 degrees of phase margin. The 10 uA load still collapses V_X1 at ss_cold and 3.4 V before the reference has settled (pending row vx1_3v4). |
 | Code 0 ran at 2.4 kHz at ff_hot. | The slow ring's l = 1 headers leaked. | Headers of l = 4. |
 | Codes 5 and 6 were out of order. | The slow chain's tap ratio nearly equalled the stage-count ratio. | The chain is tapped at 4 of 80 um and the bank capacitors resized. |
-| The ring misses the top-code targets at ss_cold on low rungs (0.66 MHz at 0.43 V, 1.72 MHz at 0.50 V). | At 0 C and 0.43 V an lvt nfet passes 11 to 90 nA/um, so even an unstarved three-stage ring tops out near 1.7 MHz. | The fast core and its pre-drivers run on D0 (the last row of this table). |
-| With V_X1 = 0.30 V the top code gives no CK edge at ss_cold and ff_hot. | At ss_cold the buffer chain cannot swing CK; at ff_hot the loop gain falls below one. | The fast core and pre-drivers on D0 see X2 = 0.69 V, and the last stages get their nfet drive from D0. clock15 then gave 412 kHz at ss_cold and 1460 kHz at ff_hot. |
+| The ring misses the top-code targets at ss_cold on low rungs (0.66 MHz at 0.43 V, 1.72 MHz at 0.50 V). | At 0 C and 0.43 V an lvt nfet passes 11 to 90 nA/um, so even an unstarved three-stage ring tops out near 1.7 MHz. | Open (pending rows clock15_low and clock15_droop). |
+| With V_X1 = 0.30 V the top code gives no CK edge at ss_cold and ff_hot. | At ss_cold the buffer chain cannot swing CK; at ff_hot the loop gain falls below one. | Open (pending row clock15_sag). |
 | The droop run at ss_cold and 3.4 V gave no CK edge at all, although the fast ring ran from 0.3 us. | Without a clock the 10 uA load pulls V_X1 down by about 40 mV/us (0.544 V to 0.41 V in 2 us). With G starting from ground the ring runs nearly unstarved (VBN at 0.7 V) and FY toggles near 2.5 MHz, but its low pulses are short, FB reaches only 0.2 to 0.4 V, and the nor gate cannot pull M down, so CK stays low. G then overshoots to 0.47 V, VR falls to 0.49 V and the ring stops with FY high at 2 us. A faster reference start alone will not give a figure. | Open (pending row vx1_3v4). |
 | Wider output gates (nor nfets 4/0.5, FY tap nfet 3 um) still gave no CK edge in the first 3 us of the same run. | FB peaked at 0.24 V, because FY itself does not fall fully in the unstarved start. | Reverted. |
-| Every falling edge of the fast ring and its output path is slow at ss_cold on low rungs. | At 0 C and the slow corner, with 0.43 V on gate and drain, an lvt nfet of l = 0.5 passes 14.6 nA/um against 215 nA/um for an lvt pfet of l = 0.35 (0.30 and 15 nA/um at 0.30 V). A 0.3 V forward bias on the nfet body gives 5.5 times the current at 0.43 V, and the body tied to the gate 12 times, but that draws 136 nA/um of junction current at 0.5 V. | The fast core, its tap and its pre-drivers run on D0, with only the last CK and CKN stages on X1. clock15 at ss_cold then gave 1.75 MHz at V_X1 = 0.43 V and 2.62 MHz at 0.50 V. A forward-biased body was not taken, because the bias it needs would have to be made and held below a junction drop over the corners, and its junction current grows at ff_hot. |
-| The fast core on D0 with lvt switches and footers at 1.5 times the headers settled on its DC point at tt, every node near 0.49 V. | On a 1.22 V rail the two lvt thresholds sum to less than the supply, so at the DC point both switches conduct, the footer leaves saturation and the stage gain falls below what a three-stage ring needs. | Regular-vt switches with nfets of l = 1 and footers at 3 times the headers. |
-| With footers at 3 times the headers the D0 three-stage ring swung only 0.1 to 0.7 V at tt, its off pfets conducted, and it ran 2.5 times faster than the five-stage ring, so codes 13 and 14 were out of order. | A rising node is starved three times harder than a falling one and turns round before it reaches X2. | Regular-vt pfet switches, which stay shut at the partial high level, and a 2.2 um MIM capacitor on n3, which brings the ratio to about 1.4. |
-| A regular-vt inverter as the fast ring's tap never switched on the partial swing. | Its trip point sat near half of X2, above the ring's high level at tt and ff_hot. | A tap built as a ring stage with its header and no footer, so it trips where the ring's stages do. |
-| A cross-coupled level shifter for RUN did not flip at ss_cold with V_X1 = 0.50 V and X2 = 1.03 V, nor at ff_hot with V_X1 = 0.30 V. | An lvt nfet driven at V_X1 fights a pfet driven at the full X2, and the pfet must also be strong enough to pull the output up. | No shifter. RUN's R0 complement drives two nfets that hold n3 and n6 low, so no D0 pfet sees a V_X1-level gate. |
-| The decoder fault, as first written, would no longer fail clock15_top. | The exchanged stage select alone gives the five-stage ring, which on D0 runs only about 1.4 times slower than the three-stage one (5.34 against 7.23 MHz at tt with V_X1 = VBAT/6, in a design run of the ring alone), so it stays above 1 MHz. | The planted fault also drives the node banks from the raw select lines. On a patched copy, clock15 at tt gave 0.598 MHz. |
-| In the droop run at ss_cold and 3.4 V the fast ring ran but CK rose only to 0.1 to 0.33 V, V_X1 collapsed and no CK edge came after 13 us. | RUNB sat at 0.15 to 0.35 V instead of ground: the hold nfets' drains swing the full X2 and kicked it up through their overlap capacitance against a 0.42 um pull-down, so the hold nfets half-conducted and disturbed the ring. | The RUNB pull-down widened to 2 um. Under ngspice's default settings the droop deck then gave 0.521 V at 2.75 MHz, but under signoff's start-up file it stops at 4 ns with a time step too small (at 2.4 ns, on node xpmu.xbod.lcm, with a 1 um pull-down). Open (pending row vx1_3v4). |
+| Every falling edge of the fast ring and its output path is slow at ss_cold on low rungs. | At 0 C and the slow corner, with 0.43 V on gate and drain, an lvt nfet of l = 0.5 passes 14.6 nA/um against 215 nA/um for an lvt pfet of l = 0.35 (0.30 and 15 nA/um at 0.30 V). A 0.3 V forward bias on the nfet body gives 5.5 times the current at 0.43 V, and the body tied to the gate 12 times, but that draws 136 nA/um of junction current at 0.5 V. | Open. The next step is a fast core and pre-drivers on D0 (0 to X2), where the nfets see twice the gate drive, with only the last CK and CKN stages on X1. That costs about four times the core's energy a period, which the efficiency row must absorb. |
 
 ## Whole circuit
 
