@@ -10,7 +10,7 @@ vbat bat_s 0 {vdd}
 rbat bat_s VBAT 20
 vcell cell_s 0 0.78
 rcell cell_s VX1 8k
-vrst RSTN_S 0 pwl(0 {vd0} 50n {vd0} 60n 0 0.2u 0 0.25u {vd0})
+vrst RSTN_S 0 pwl(0 0 0.2u 0 0.25u {vd0})
 
 .save v(VX1) v(xpmu.ck) i(vbat) i(vcell)
 .tran 10n {tstop}

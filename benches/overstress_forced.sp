@@ -10,7 +10,7 @@ device voltages: every clock converter forced into a given state, settled rungs,
 vbat bat_s 0 {vdd}
 rbat bat_s VBAT 20
 iload VX1 0 10u
-vrst RSTN_S 0 pwl(0 {vd0} 50n {vd0} 60n 0 0.2u 0 0.25u {vd0})
+vrst RSTN_S 0 pwl(0 0 0.2u 0 0.25u {vd0})
 .csparam tstop_run = {tstop_run}
 
 .control

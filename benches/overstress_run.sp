@@ -9,7 +9,7 @@ device voltages: whole circuit, 10 ua load at the top clock, settled, every node
 vbat bat_s 0 {vdd}
 rbat bat_s VBAT 20
 iload VX1 0 10u
-vrst RSTN_S 0 pwl(0 {vd0} 50n {vd0} 60n 0 0.2u 0 0.25u {vd0})
+vrst RSTN_S 0 pwl(0 0 0.2u 0 0.25u {vd0})
 
 .csparam tstop_run = {tstop_run}
 

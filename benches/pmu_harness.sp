@@ -1,9 +1,11 @@
 * whole-circuit harness: the top level with its pins driven through real source impedances
 * a deck that includes it sets ovr, sel, awake, act and hrv, and drives VBAT (through its own
 * battery resistance), the load on VX1 and RSTN_S (the reset source, before its resistor)
-* a settled deck pulses RSTN_S low after the operating point. the controller's flops clear on
-* the falling edge of rstn in the co-simulator, which sees no edge in a level held from time
-* zero, so a reset held low from the start leaves them unknown until a clock edge comes in reset
+* the controller's flops clear on the falling edge of rstn in the co-simulator, which sees no
+* edge in a level held from time zero, so a reset held low from the start leaves them unknown
+* until a clock edge comes in reset. the standby and overload decks, which need the controller,
+* pulse RSTN_S low after the operating point. the step-down decks still hold it low from the
+* start, with the ring code from the override: with the pulse, main at ss_cold gave no clock.
 .include ../ip/pmu.sp
 
 * pin levels

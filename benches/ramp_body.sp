@@ -11,10 +11,9 @@
 vbat bat_s 0 pwl(0 {settled*vdd} {t_ramp} {vdd})
 rbat bat_s VBAT 20
 
-* reset: pulsed low and released after 0.2 us in the settled run, held low from the start
-* and released at the end of the ramp in the start-up run
+* reset: released after 0.2 us in the settled run, and at the end of the ramp in the start-up run
 .param t_reset = {settled*0.2e-6 + (1 - settled)*t_ramp}
-vrst RSTN_S 0 pwl(0 {settled*vd0} 50n {settled*vd0} 60n 0 {t_reset} 0 {t_reset + 0.5e-6} {vd0})
+vrst RSTN_S 0 pwl(0 0 {t_reset} 0 {t_reset + 0.5e-6} {vd0})
 
 * the system's load behind its power gate, 62 kohm for 10 ua at the settled v_x1 of the top clock
 * in the settled run a d0-level source drives the gate, so the load is on from the start

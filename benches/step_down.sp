@@ -7,7 +7,7 @@
 vbat bat_s 0 {vdd}
 rbat bat_s VBAT 20
 iload VX1 0 10u
-vrst RSTN_S 0 pwl(0 {vd0} 50n {vd0} 60n 0 0.2u 0 0.25u {vd0})
+vrst RSTN_S 0 pwl(0 0 0.2u 0 0.25u {vd0})
 
 .save v(VX1) v(VBAT) v(xpmu.X2) v(xpmu.X3) v(xpmu.X4) v(xpmu.X5) v(xpmu.ck) i(vbat)
 .tran 10n {tstop}

@@ -96,6 +96,13 @@ The first cut's ring had relaxation cores for its fast codes. It was replaced by
 | The droop run at ss_cold and 3.4 V gave no CK edge at all, although the fast ring ran from 0.3 us. | Without a clock the 10 uA load pulls V_X1 down by about 40 mV/us (0.544 V to 0.41 V in 2 us). With G starting from ground the ring runs nearly unstarved (VBN at 0.7 V) and FY toggles near 2.5 MHz, but its low pulses are short, FB reaches only 0.2 to 0.4 V, and the nor gate cannot pull M down, so CK stays low. G then overshoots to 0.47 V, VR falls to 0.49 V and the ring stops with FY high at 2 us. A faster reference start alone will not give a figure. | Open (pending row vx1_3v4). |
 | Wider output gates (nor nfets 4/0.5, FY tap nfet 3 um) still gave no CK edge in the first 3 us of the same run. | FB peaked at 0.24 V, because FY itself does not fall fully in the unstarved start. | Reverted. |
 | Every falling edge of the fast ring and its output path is slow at ss_cold on low rungs. | At 0 C and the slow corner, with 0.43 V on gate and drain, an lvt nfet of l = 0.5 passes 14.6 nA/um against 215 nA/um for an lvt pfet of l = 0.35 (0.30 and 15 nA/um at 0.30 V). A 0.3 V forward bias on the nfet body gives 5.5 times the current at 0.43 V, and the body tied to the gate 12 times, but that draws 136 nA/um of junction current at 0.5 V. | Open. The next step is a fast core and pre-drivers on D0 (0 to X2), where the nfets see twice the gate drive, with only the last CK and CKN stages on X1. That costs about four times the core's energy a period, which the efficiency row must absorb. |
+| The fast core on D0 with lvt switches and footers at 1.5 times the headers settled on its DC point at tt, every node near 0.49 V. | On a 1.22 V rail the two lvt thresholds sum to less than the supply, so at the DC point both switches conduct, the footer leaves saturation and the stage gain falls below what a three-stage ring needs. | Regular-vt switches with nfets of l = 1 and footers at 3 times the headers. |
+| With footers at 3 times the headers the D0 three-stage ring swung only 0.1 to 0.7 V at tt, its off pfets conducted, and it ran 2.5 times faster than the five-stage ring, so codes 13 and 14 were out of order. | A rising node is starved three times harder than a falling one and turns round before it reaches X2. | Regular-vt pfet switches, which stay shut at the partial high level, and a 2.2 um MIM capacitor on n3, which brings the ratio to about 1.4. |
+| A regular-vt inverter as the fast ring's tap never switched on the partial swing. | Its trip point sat near half of X2, above the ring's high level at tt and ff_hot. | A tap built as a ring stage with its header and no footer, so it trips where the ring's stages do. |
+| A cross-coupled level shifter for RUN did not flip at ss_cold with V_X1 = 0.50 V and X2 = 1.03 V, nor at ff_hot with V_X1 = 0.30 V. | An lvt nfet driven at V_X1 fights a pfet driven at the full X2, and the pfet must also be strong enough to pull the output up. | No shifter. RUN's R0 complement drives two nfets that hold n3 and n6 low, so no D0 pfet sees a V_X1-level gate. |
+| The decoder fault, as first written, would no longer fail clock15_top. | The exchanged stage select alone gives the five-stage ring, which on D0 runs only about 1.4 times slower than the three-stage one (5.34 against 7.23 MHz at tt with V_X1 = VBAT/6, in a design run of the ring alone), so it stays above 1 MHz. | The planted fault also drives the node banks from the raw select lines. On a patched copy, clock15 at tt gave 0.598 MHz. |
+| In the droop run at ss_cold and 3.4 V the fast ring ran but CK rose only to 0.1 to 0.33 V, V_X1 collapsed and no CK edge came after 13 us. | RUNB sat at 0.15 to 0.35 V instead of ground: the hold nfets' drains swing the full X2 and kicked it up through their overlap capacitance against a 0.42 um pull-down, so the hold nfets half-conducted and disturbed the ring. | The RUNB pull-down widened to 2 um. Under ngspice's default settings the droop deck then gave 0.521 V at 2.75 MHz, but under signoff's start-up file it stops at 4 ns with a time step too small (at 2.4 ns, on node xpmu.xbod.lcm, with a 1 um pull-down). Open (pending row vx1_3v4). |
+| The fast ring on D0 met the clock15 rows at every corner but gave no clock in the main run at ss_cold, with and without the reset pulse. | The controller's outputs are zero at the operating point, so the reference starts from a grounded G and the core runs unstarved near 54 MHz; the last R0 stage cannot swing CK that fast, and V_X1 falls below 0.4 V before the reference settles. | Open (pending item ring_on_d0); the D0 ring is kept off the product and the R0 fast ring stays. |
 
 ## Whole circuit
 
@@ -119,7 +126,7 @@ The first cut's ring had relaxation cores for its fast codes. It was replaced by
 | In the forced-state run of pattern 3 at tt, 1.94 V stood across every device of slice 2 at 6 us. | X4 - X2 had grown to 1.94 V, the same with and without the wider keepers; the cause has not been analysed. | Open. |
 | Both standby runs ran past signoff's 30-minute time-out. | The whole circuit gave no CK edge at code 0, so the deck went on to its longest window of 360 ms. | Windows of 10, 40 and 160 ms; the missing edges are open (pending row iq). |
 | The runaway bench at ff_hot never called the 4.0 V run settled. | It compares the means of the two halves of the last third of 40 us, which at 390 kHz are not whole periods, so the ripple leaves a few mV between them. | Open (pending row drop_shift). |
-| In every settled whole-circuit run the controller never left reset: CKB never toggled, BOD_LOW read 0 and LOAD_EN never rose, and the overload run at tt sat at the recovery code for its 120 us (20 minutes of one core). | The benches held RSTN low from time zero. The co-simulator sees no edge in a level held from the start, and the controller's flops clear on the falling edge of rstn, so they stayed unknown. The main and efficiency benches hid it, because their code comes from the override. | Settled benches pulse RSTN low at 60 ns and release it at 0.25 us; the controller then reaches Operational about 2 us after reset at tt. |
+| In every settled whole-circuit run the controller never left reset: CKB never toggled, BOD_LOW read 0 and LOAD_EN never rose, and the overload run at tt sat at the recovery code for its 120 us (20 minutes of one core). | The benches held RSTN low from time zero. The co-simulator sees no edge in a level held from the start, and the controller's flops clear on the falling edge of rstn, so they stayed unknown. The main and efficiency benches hid it, because their code comes from the override. | The standby and overload benches pulse RSTN low at 60 ns and release it at 0.25 us, and the controller then reaches Operational about 2 us after reset at tt. The step-down benches still hold RSTN low from the start, because with the pulse main at ss_cold gave no clock (open, pending item controller_reset_runs). |
 | With every clock converter of column a forced low and column b high (forced-state pattern 0), the main run at tt gave no CK edge, and V_X1 fell from 0.64 V to below ground under the ideal 10 uA load. | The forced states short rungs through both columns for the first 0.1 us (V_X1 falls 90 mV), the reference then starts from a grounded G, the fast ring runs nearly unstarved with a small swing, FB never rises and the output nor holds M high. | Open (pending item review_runs); the same start as the droop run at ss_cold. |
 | A deck copied out of a signoff run and run by hand gave another result than the same deck under signoff (the overload run at tt kept its clock by hand and lost it under signoff). | signoff's start-up file sets ngbehavior=hsa, numdgt and num_threads, and a hand run without it solves another circuit. | Hand runs of a signoff deck set SPICE_USERINIT_DIR to the run's spice folder. |
 | The first two ramp runs as two processes simulated the settled circuit, with the battery at 4 V from the start. | The shared circuit file kept `.param settled = 1` after the start-up deck had set 0, and ngspice keeps the last `.param`. | Each deck sets the value itself, a project test holds that, and the ramp bench refuses a start-up run that does not begin at VBAT = 0. |
