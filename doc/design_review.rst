@@ -181,7 +181,7 @@ The first cut was reviewed against the plan, and the plan's repairs were reviewe
    * - 5
      - The ramp row compared V_X1 at 250 us with the mean of 270 to 280 us of the same run.
      - serious
-     - The ramp deck first runs the same circuit, load and code settled for 20 us, with its load gate driven from a D0-level source, and judges V_X1 at 250 us against that.
+     - The ramp bench first runs the same circuit, load and code settled for 20 us, with its load gate driven from a D0-level source, and judges V_X1 at 250 us against that. The two runs are separate ngspice processes on one circuit file, because a second transient in one process reloads the controller's co-simulator without its ports.
      - rows ramp and startup
      - yes, in the CI run of commit ae5c023; see the README
    * - 6
@@ -193,7 +193,7 @@ The first cut was reviewed against the plan, and the plan's repairs were reviewe
    * - 7
      - iq had no figure at 3.1 V, because code 0 ran at 77 Hz at tt and the window was fixed.
      - minor
-     - The window grows until three whole periods follow start-up.
+     - The standby bench runs each window as its own ngspice process from time zero, sizes the next window from the period it measured, and prints no figure unless the three periods after the discarded one agree within 20%. It pulses RSTN low after the operating point, so the controller leaves reset.
      - row iq
      - yes, in the CI run of commit ae5c023: no figure, because the whole circuit gave too few CK edges at code 0
    * - 8

@@ -106,7 +106,7 @@ Longer runs are make targets outside CI, each writing its record to `doc/runs`, 
 | `make overstress-long` | the device voltage check on the ramp and on the forced states, at each corner |
 | `make crossings` | each block's shortest bench at the crossings of the specification's ranges (`signoff/crossings/crossings.toml`) |
 
-Of these, `make clock-sweep` has run at every corner (doc/runs/clock_sweep.txt): all 16 codes run, in order, with adjacent codes from 100 kHz up at most 1.66 times apart at ff_hot, and the ring's own sweep runs while designing gave 1.74 at tt and 1.85 at ss_cold. The frequency of a fast code falls by at most 1.44 times (tt) and 1.10 times (ff_hot) for a 150 mV drop of V_X1, but up to 129 times at ss_cold from 0.517 V, where the fast ring becomes limited by its own devices (pending item ring_frequency_slope). The overload run at tt gave no figure, because XGOOD never fell (doc/runs/overload_tt.txt). The other targets have not run on this design, and `signoff/pending` lists them.
+Of these, `make clock-sweep` has run at every corner (doc/runs/clock_sweep.txt): all 16 codes run, in order, with adjacent codes from 100 kHz up at most 1.66 times apart at ff_hot, and the ring's own sweep runs while designing gave 1.74 at tt and 1.85 at ss_cold. The frequency of a fast code falls by at most 1.44 times (tt) and 1.10 times (ff_hot) for a 150 mV drop of V_X1, but up to 129 times at ss_cold from 0.517 V, where the fast ring becomes limited by its own devices (pending item ring_frequency_slope). The overload run has run at tt only (doc/runs/overload_tt.txt). It first showed that the controller never left reset in the settled benches, which held RSTN low from time zero, and that XGOOD's output stage stalled once the collapsing ladder took X2 to 0.7 V. With RSTN pulsed and a regular-vt pull-up in XGOOD's first output inverter, XGOOD cleared LOAD_EN 16.9 us into the overload, but the clock at code 10 had already stopped and V_X1 stayed at 0.11 V, so the ladder did not recover. `make startup-forced` has run at tt only (doc/runs/startup_forced_tt.txt): patterns 1 to 3 settled at 94.0% of VBAT/6, and pattern 0 gave no CK edge. The other targets have not run on this design, and `signoff/pending` lists them.
 
 ## Sign-off
 
@@ -131,4 +131,4 @@ The column is drawn by `layout/column.py` as five slices stacked rung to rung on
 
 ![switch column](doc/column_layout.png)
 
-Whole-circuit benches run the controller in Icarus through ngspice's d_cosim, with its outputs buffered by sky130_fd_sc_hd cells powered from D0. Each holds RUN low through the operating point and raises it after 0.2 us, so the ring starts from its RUN stage, and each prints ngspice's rusage in its log. The design review and its coverage are in `doc/design_review.rst`, and the failures met on the way in `doc/failures.md`.
+Whole-circuit benches run the controller in Icarus through ngspice's d_cosim, with its outputs buffered by sky130_fd_sc_hd cells powered from D0. Each holds RUN low through the operating point and raises it after 0.2 us, so the ring starts from its RUN stage, and each prints ngspice's rusage in its log. The co-simulator sees no edge in a reset held low from time zero, so the standby and overload benches pulse RSTN low after the operating point to reset the controller. The step-down benches still hold it low from the start and take the ring code from the override, because with the pulse the main run at ss_cold gave no clock (pending item controller_reset_runs). The design review and its coverage are in `doc/design_review.rst`, and the failures met on the way in `doc/failures.md`.
