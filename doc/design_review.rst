@@ -69,7 +69,7 @@ First review
      - serious
      - Fast codes starved by devices gated at X2, XGOOD clears LOAD_EN without the clock.
      - bench runaway and its row drop_shift (it replaced the load-step run); ``make overload`` (30 uA)
-     - the runaway bench in the CI run of commit ae5c023; the overload run at tt only (doc/runs/overload_tt.txt)
+     - the runaway bench in the CI run of commit e94bf25 (the clock stopped at every corner); the overload run at tt only (doc/runs/overload_tt.txt)
    * - 10
      - SH0 with one rung of drive needed millimetres of width and tens of pJ a period.
      - serious
@@ -159,13 +159,13 @@ The first cut was reviewed against the plan, and the plan's repairs were reviewe
      - serious
      - The ring was rebuilt as a current-starved ring with stage-count select on every code (three or five stages, with switched node capacitance for the fast codes and a V_X1-gated chain for the slow ones), a RUN-gated NAND stage and no latch. The fast codes are starved by VREF across a res_xhigh_po resistor, forced by an amplifier on D0.
      - bench clock15 (rows clock15_low, clock15_droop, clock15_ff, clock15_sag), bench clock, bench ring_bias, ``make clock-sweep``
-     - yes, in the CI run of commit ae5c023: clock_lowest and clock_top met at every corner and supply, ring_bias met; clock15_low (0.66 MHz), clock15_droop (1.72 MHz) and clock15_sag (no clock) open at ss_cold; ``make clock-sweep`` recorded in doc/runs/clock_sweep.txt
+     - yes, in the CI run of commit e94bf25: clock_lowest and clock_top met at every corner and supply, ring_bias met; clock15_low (0.66 MHz), clock15_droop (1.72 MHz) and clock15_sag (no clock) open at ss_cold. A fast ring with its core on D0 met those three rows in signoff sim but gave no clock in the whole circuit at ss_cold, so it is kept off the product (pending item ring_on_d0); ``make clock-sweep`` recorded in doc/runs/clock_sweep.txt for the R0 ring
    * - 2
      - X2 sags 1.6 to 1.7 times as far as V_X1, so X2-gated footers slow the fast codes as the ladder sags, and at ss_cold the loaded ladder has no operating point below 3.6 to 3.8 V at the active code.
      - serious
      - The fast codes take their current from VREF across a res_xhigh_po resistor, which depends on neither the rungs nor the battery. A fixed code keeps its output resistance as the battery falls.
      - bench runaway and the row drop_shift (the drop at 3.1 V within 20 mV of the drop at 4.0 V)
-     - yes, in the CI run of commit ae5c023; see the README
+     - yes, in the CI run of commit e94bf25: no drop_shift of a running ladder, because the clock at the active code stopped at every corner (pending row drop_shift)
    * - 3
      - With ngspice's default tolerances the main deck put a ring footer node at 12.7 V at 17 ns and the ring never switched. The start rested on the solver.
      - serious
@@ -177,13 +177,13 @@ The first cut was reviewed against the plan, and the plan's repairs were reviewe
      - serious
      - An own check reads the expanded netlist and a raw file of every node and prints the largest voltage between two terminals of every 1.8 V MOSFET.
      - bench overstress and the row device_v (1.8 V at most); ``make overstress-long`` for the ramp and the forced states
-     - yes, in the CI run of commit ae5c023 (row device_v); ``make overstress-long`` has not been run
+     - yes, in the CI run of commit e94bf25 (row device_v met, 1.213 to 1.702 V); ``make overstress-long`` has run its forced states at tt only (2.26 V, pending item startup_overstress)
    * - 5
      - The ramp row compared V_X1 at 250 us with the mean of 270 to 280 us of the same run.
      - serious
      - The ramp bench first runs the same circuit, load and code settled for 20 us, with its load gate driven from a D0-level source, and judges V_X1 at 250 us against that. The two runs are separate ngspice processes on one circuit file, because a second transient in one process reloads the controller's co-simulator without its ports.
      - rows ramp and startup
-     - yes, in the CI run of commit ae5c023; see the README
+     - yes, in the CI run of commit e94bf25: tt 0.178% and ff_hot 0.354%; at ss_cold the settled reference collapsed and LOAD_EN rose 140.8 us after the ramp, so no figure
    * - 6
      - The eff and harvest searches stopped at the first code that gave no whole periods.
      - minor
@@ -195,43 +195,43 @@ The first cut was reviewed against the plan, and the plan's repairs were reviewe
      - minor
      - The standby bench runs each window as its own ngspice process from time zero, sizes the next window from the period it measured, and prints no figure unless the three periods after the discarded one agree within 20%. It pulses RSTN low after the operating point, so the controller leaves reset.
      - row iq
-     - yes, in the CI run of commit ae5c023: no figure, because the whole circuit gave too few CK edges at code 0
+     - yes, in the CI run of commit e94bf25: no figure, because code 0 gave no CK edge at 3.1 V and no steady clock at 4.1 V
    * - 8
      - The deep n-well junctions were left out of the column's schematic.
      - minor
      - The junctions are plain capacitors computed from the kit's diode parameters for the drawn tubs, with their leakage at 70 C in the comments. They sit in the ladder and beside the CKD converter, outside the drawn column.
      - bench column
-     - yes, in the CI run of commit ae5c023 (every whole-circuit bench)
+     - yes, in the CI run of commit e94bf25 (every whole-circuit bench)
    * - 9
      - The clock bench loaded CK and CKN with stand-in inverters.
      - minor
      - Both columns' slice-0 clock converters and the CKD converter load the ring.
      - bench clock
-     - yes, in the CI run of commit ae5c023
+     - yes, in the CI run of commit e94bf25
    * - 10
      - The row on the divider's ramp excess was refused by signoff, because its bench sets its own ramp.
      - minor
      - The row bod_ramp_excess says so in its reason.
      - row bod_ramp_excess
-     - yes, in the CI run of commit ae5c023 (17.0 to 20.8 mV)
+     - yes, in the CI run of commit e94bf25 (17.0 to 20.8 mV)
    * - 11
      - The ramp at ff_hot with a 10 MHz top code was 2,500 periods at 4 s a period, past CI's limit.
      - serious
      - Top code 4 MHz or less at ff_hot, the settled reference run drives its load gate from a D0-level source, rusage in every whole-circuit log, and budgets for one run (40 core-minutes), CI (60 minutes) and its total (200 core-minutes).
      - row clock15_ff; the run times in the README
-     - yes, the top code at ff_hot is 2.6 MHz; the ramp at tt, where the top code runs at 4.6 MHz, is over the 40-minute budget (see the README)
+     - yes, in the CI run of commit e94bf25: the top code at ff_hot is 2.6 MHz, the ramp at tt took 34 minutes, within its 40-minute budget, and CI took 49 minutes and 193 core-minutes (see the README)
    * - 12
      - Once the column has its layout, a fault patched into the SPICE alone never reaches the extracted netlist.
      - serious
      - The column fault patches the schematic and the layout script alike, with the layout script as its build.
      - the fault entries of the column
-     - yes, in the CI run of commit ae5c023
+     - yes, in the CI run of commit e94bf25
    * - 13
      - The locked clock rows read one bench, so a fault aimed at the top code would rerun code 0's long windows, and a 16 us window sees no edge of the longest ring.
      - serious
      - The locked rows stay on bench clock, and the short bench clock15 counts edges over a fixed window and carries the top-code rows and the decoder fault.
      - bench clock15 and the decoder fault
-     - yes, in the CI run of commit ae5c023
+     - yes, in the CI run of commit e94bf25
    * - 14
      - The model's ideal-ladder test was to recover 7.64, which belongs to equal capacitors.
      - serious
@@ -239,4 +239,4 @@ The first cut was reviewed against the plan, and the plan's repairs were reviewe
      - the model's tests
      - no, the loss model is not built yet (pending item loss_model)
 
-In the first two tables, the runs named "in CI" are those of ``.ci/run`` on fresh clones of commits afe8e9e and 673d7ae, made with the first cut's ring. In the third table, the CI run of commit ae5c023 is ``.ci/run`` on a fresh clone of commit 824b90f, fast-forwarded to ae5c023 before its ramp runs began (the two commits differ only in the ramp and forced-state benches); its figures are listed in the README.
+In the first two tables, the runs named "in CI" are those of ``.ci/run`` on fresh clones of commits afe8e9e and 673d7ae, made with the first cut's ring. In the third table, the CI run of commit e94bf25 is ``.ci/run`` on a fresh clone of that commit, and its figures are listed in the README.

@@ -16,21 +16,21 @@ GND=X0 ──┤      ▲ CK            ▲ CKN                 │ SEL   ▲ CK
 
 ## Results
 
-The figures below come from `.ci/run` on a fresh clone of commit 824b90f beside the locked limits, fast-forwarded to commit ae5c023 before its ramp runs began (the two commits differ only in the ramp and forced-state benches), on 2026-12-22 with 8 cores; they are read from its `spec/table.md` and run logs. The switch column is simulated from its extracted layout in every bench; every other block is schematic. A figure marked open misses its row or gives none at some corner, and `signoff/pending` holds its reason.
+The figures below come from `.ci/run` on a fresh clone of commit e94bf25 beside the locked limits, on 2026-12-22 with 8 cores, read from its `spec/table.md`, `values.csv` and run logs. An earlier `.ci/run` on commit c16072d, which differs from e94bf25 only in the text of `signoff/pending` and the docs, gave the same figures and failed only because the pending row of startup no longer covered a miss. The switch column is simulated from its extracted layout in every bench, and every other block is schematic. A figure marked open misses its row or gives none at some corner, and `signoff/pending` holds its reason.
 
 | row | limit | tt | ss_cold | ff_hot | status |
 |---|---|---|---|---|---|
-| main_tt, main: mean V_X1 over VBAT/6, 4.0 V, 10 uA, top clock | 90% or more | 93.96% | 93.60% | 91.84% | met |
-| efficiency: 4.0 V, 10 uA, best code | 50% or more | 50.56% (code 10) | 48.67% (code 12) | 44.39% (code 10) | open |
-| vx1_3v4: mean V_X1, 3.4 V, 10 uA, top clock | 0.50 V or more | 0.524 V | no figure | 0.514 V | open |
-| harvest: charge into 4.0 V from the fuel cell | 100 nA or more | 146.4 nA | 210.6 nA | 1.42 nA | open |
-| harvest_tt (stretch) | 250 nA or more | 146.4 nA | | | not met |
+| main_tt, main: mean V_X1 over VBAT/6, 4.0 V, 10 uA, top clock | 90% or more | 93.99% | 93.64% | 91.87% | met |
+| efficiency: 4.0 V, 10 uA, best code | 50% or more | 50.67% (code 10) | 48.71% (code 12) | 44.34% (code 10) | open |
+| vx1_3v4: mean V_X1, 3.4 V, 10 uA, top clock | 0.50 V or more | no clock | no clock | 0.514 V | open |
+| harvest: charge into 4.0 V from the fuel cell | 100 nA or more | 158.9 nA | 223.1 nA | -0.80 nA | open |
+| harvest_tt (stretch) | 250 nA or more | 158.9 nA | | | not met |
 | clock_lowest: code 0, 3.1 and 4.1 V | 2 kHz or lower | 0.19 kHz | 0.023 kHz | 1.29 kHz | met |
-| clock_top: code 15, 3.1 and 4.1 V | 1 MHz or higher | 3.18 MHz | 1.16 MHz | 2.48 MHz | met |
+| clock_top: code 15, 3.1 and 4.1 V | 1 MHz or higher | 3.18 MHz | 1.16 MHz | 2.49 MHz | met |
 | iq: battery current, no load, code 0 | 60 nA or less | no figure | | | open |
-| bod_trip, bod_release: 90 mismatch samples | 3.04 to 3.16 V, 3.34 to 3.46 V | 3.079 to 3.111 V, 3.384 to 3.414 V | | | met |
-| ramp: V_X1 error 200 us after the ramp | 10% or less | void | void | void | open |
-| startup: top driver domain switching | 100 us or less | void | void | void | open |
+| bod_trip, bod_release: 90 mismatch samples | 3.04 to 3.16 V, 3.34 to 3.46 V | 3.079 to 3.111 V, 3.382 to 3.412 V | | | met |
+| ramp: V_X1 error 200 us after the ramp | 10% or less | 0.178% | no figure | 0.354% | open |
+| startup: top driver domain switching | 100 us or less | 43.8 us | 51.7 us | 49.2 us | met |
 | model_agree, logic_bench, logic_reset, flow_setup, flow_hold, flow_route | | | | | not built yet |
 
 The project's own rows:
@@ -45,44 +45,42 @@ The project's own rows:
 | clock_top_ff: top code at ff_hot | 10 MHz or lower | | | 2.62 MHz | met |
 | ring_bias_pm: reference loop phase margin | 45 degrees or more | 53.9 | 61.8 | 49.5 | met |
 | ring_bias_start: reference start-up | 25 us or less | 13.2 us | 14.9 us | 11.7 us | met |
-| dead_time: column dead-time margin | 0 ns or more | 1.16 ns | 7.92 ns | 0.65 ns | met |
-| dead_time_mismatch, flip_mismatch: 30 samples at tt | 0 ns or more, no failed flip | 0.732 ns, 0 | | | met |
-| dead_time_low, flip_low: sagged ladder (V_X1 = 0.43 V) | 0 ns or more, no failed flip | | 5.19 ns, 0 | | met |
-| fsl: fast-switching resistance | 600 ohm or less | | 543 ohm | | met |
-| driver_energy: one column a period | 0.5 pJ or less | 1.48 pJ | | | open |
+| dead_time: column dead-time margin | 0 ns or more | 1.37 ns | 9.25 ns | 0.76 ns | met |
+| dead_time_mismatch, flip_mismatch: 30 samples at each corner | 0 ns or more, no failed flip | smallest 1.07 ns (tt), no failed flip | | | met |
+| dead_time_low, flip_low: sagged ladder (V_X1 = 0.43 V) | 0 ns or more, no failed flip | | 5.73 ns, 0 | | met |
+| fsl: fast-switching resistance | 600 ohm or less | | 535 ohm | | met |
+| driver_energy: one column a period | 0.5 pJ or less | 1.457 pJ | | | open |
 | span: largest two-rung span at the best code | 1.8 V or less | 1.65 V | 1.53 V | 1.69 V | met |
-| drop_shift: drop at 3.1 V against 4.0 V | 20 mV or less | no figure | no figure | no figure | open |
-| device_v: largest voltage across a 1.8 V device | 1.8 V or less | 1.865 V | 1.213 V | 1.849 V | open |
-| xgood_ratio_low, xgood_ratio_high | 0.55 to 0.75 | 0.649 | 0.631 | 0.660 | met |
+| drop_shift: drop at 3.1 V against 4.0 V | 20 mV or less | 622.5 mV | 45.6 mV | 264.3 mV | open |
+| device_v: largest voltage across a 1.8 V device | 1.8 V or less | 1.669 V | 1.213 V | 1.702 V | met |
+| xgood_ratio_low, xgood_ratio_high | 0.55 to 0.75 | 0.647 | 0.622 | 0.657 | met |
 | bod_ramp_excess: divider tap over its DC share | 50 mV or less | 18.8 mV | 20.8 mV | 17.0 mV | met |
 
-The drawn column (`signoff run signoff/column.toml` in the same CI run) ends SIGNOFF PASS: DRC clean in both decks, LVS matched, extracted, and its dead-time row met.
-
-A second `.ci/run` on a fresh clone of commit 553606f, which holds the exact pending list and the shorter standby windows, ended SIGNOFF PASS for the column and SIGNOFF OPEN for pmu.toml in 2360 s on 8 cores, with 198 core-minutes; its figures match the table above.
+The drop_shift figures compare two runs in which the clock stopped and V_X1 collapsed under the ideal 10 uA source, so they are not drops of a running ladder. The drawn column (`signoff run signoff/column.toml` in the same CI run) ends SIGNOFF PASS: DRC clean in both decks, LVS matched, extracted, and its dead-time row met.
 
 ## Run times
 
-The table gives each bench's runs in the CI run above, timed from each run's command file to its last written file, with eight runs sharing the 8 cores, so a run alone is faster.
+The table gives each bench's runs in the CI run of commit e94bf25, timed from each run's command file to its last written file, with up to eight runs sharing the 8 cores.
 
 | bench | runs | longest run (s) | all runs (s) |
 |---|---|---|---|
-| bod | 90 | 19 | 1444 |
-| bod_ramp | 3 | 3 | 9 |
-| clock | 6 | 46 | 177 |
-| clock15 | 4 | 239 | 383 |
-| column | 33 | 32 | 412 |
-| droop | 3 | 226 | 417 |
-| eff | 3 | 732 | 1805 |
-| harvest | 3 | 616 | 1707 |
-| iq | 2 | 1800 (stopped) | 3600 |
-| main | 3 | 260 | 613 |
-| overstress | 3 | 147 | 304 |
-| ramp | 3 | 403 | 819 |
-| ring_bias | 3 | 1 | 4 |
-| runaway | 3 | 364 | 723 |
-| xgood | 3 | 2 | 4 |
+| bod | 90 | 30 | 1473 |
+| bod_ramp | 3 | 3 | 8 |
+| clock | 6 | 33 | 162 |
+| clock15 | 4 | 207 | 343 |
+| column | 33 | 30 | 442 |
+| droop | 3 | 111 | 158 |
+| eff | 3 | 643 | 1653 |
+| harvest | 3 | 593 | 1625 |
+| iq | 2 | 217 | 368 |
+| main | 3 | 221 | 536 |
+| overstress | 3 | 91 | 185 |
+| ramp | 3 | 2017 | 4622 |
+| ring_bias | 3 | 1 | 3 |
+| runaway | 3 | 118 | 269 |
+| xgood | 3 | 1 | 3 |
 
-The main bench at tt took 260 s for 20 us at the top code (4.6 MHz, about 92 periods), which is 2.8 s of one core a clock period with the extracted column; its rusage shows 21,323 timepoints, of which 6,114 were rejected. At that cost a ramp run at tt, where the top code runs at 4.6 MHz, needs about 920 periods after the ramp, about 45 minutes of one core, over the 40-minute budget of one ramp run; at ff_hot the top code runs at 2.6 MHz and the run fits. The ramp runs above ended early, because the controller was missing after the deck's reset (see `signoff/pending`), so their times say nothing about the budget. Both iq runs were stopped by signoff at 30 minutes, when the whole circuit gave no CK edge at code 0 and the deck went on to its longest window; the windows have since been shortened. In the second run (553606f) the 3.1 V run was again stopped at 30 minutes, and the 4.1 V run printed 17.4 nA only from its third window; every window after the first is a second transient in the same ngspice process and ran without the controller, so that figure is void (see `signoff/pending`). The whole CI run took 2352 s (39 minutes) on 8 cores and 155 core-minutes (154 minutes of user time and 1.4 of system time, printed by `.ci/run`), within the 60-minute and 200-core-minute budgets; 60 of those core-minutes were the two stopped iq runs.
+The ramp at tt is the longest run, 2017 s (34 minutes) for its settled reference and its start-up run as two ngspice processes, with the top code at about 4.8 MHz, so it fits the 40-minute budget of one ramp run. That CI run took 2930 s (49 minutes) on 8 cores and 193 core-minutes (191.9 minutes of user time and 1.3 of system time, printed by `.ci/run`), within the 60-minute and 200-core-minute budgets. On a machine of 2 cores the same work would take at least 97 minutes.
 
 ## Commands
 
