@@ -134,3 +134,6 @@ The first cut's ring had relaxation cores for its fast codes. It was replaced by
 | The standby bench gives no figure at tt. | CK at code 0 is not a steady clock in the whole circuit: at 4.1 V each slow-ring transition gave 2 or 3 full-swing edges within 50 us, and at 3.1 V CK stalled high for 44 ms while V_X1 sagged to 0.30 V. The slow ring's output stage has no hysteresis while V_X1 steps at each CK edge. | Open (pending row iq). |
 | The runaway bench gives no drop_shift at tt. | At 4.0 V V_X1 still drifted 1.1 to 4.2 mV between whole-period halves after three runs of 40 us, over only 3 or 4 periods at code 10, and at 3.1 V the clock stopped. | Open (pending row drop_shift). |
 | The ramp's settled reference took 600 s under ngspice's default tolerances against 173 s under CI's. | Default reltol and no device bypass. | Open (pending item tolerances): the start-up run under the default tolerances, about two hours, has not run. |
+| In the CI run of e94bf25 the runaway bench's clock stopped at every corner: the 4.0 V run at tt settled near 0.486 V, and its second run, started 2 mV higher, gave no clock. | The start of the R0 fast ring at the active code is fragile, and the ideal 10 uA source then pulls V_X1 below ground, so drop_shift compares two collapsed runs. | Open (pending row drop_shift). |
+| The droop run at tt and 3.4 V gave no clock in the CI run of e94bf25, where the CI run of 553606f gave 0.526 V. | Not found. Since then the converter latches' pull-down keepers were widened and XGOOD's first output inverter got a regular-vt pull-up. | Open (pending row vx1_3v4). |
+| The standby bench at 3.1 V gave no CK edge in 616 ms at code 0 in the CI run of e94bf25, with RSTN pulsed. | Not analysed; without the pulse the same deck gave a stalling and bursting clock. | Open (pending row iq). |
