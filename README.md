@@ -16,7 +16,7 @@ GND=X0 ──┤      ▲ CK            ▲ CKN                 │ SEL   ▲ CK
 
 ## Results
 
-The figures below come from `.ci/run` on a fresh clone of commit e94bf25 beside the locked limits, on 2026-12-22 with 8 cores, read from its `spec/table.md`, `values.csv` and run logs. An earlier `.ci/run` on commit c16072d, which differs from e94bf25 only in the text of `signoff/pending` and the docs, gave the same figures and failed only because the pending row of startup no longer covered a miss. The switch column is simulated from its extracted layout in every bench, and every other block is schematic. A figure marked open misses its row or gives none at some corner, and `signoff/pending` holds its reason.
+The figures below come from `.ci/run` on a fresh clone of commit e94bf25 beside the locked limits, on 2026-12-22 with 8 cores, read from its `spec/table.md`, `values.csv` and run logs. An earlier `.ci/run` on commit c16072d, which differs from e94bf25 only in the text of `signoff/pending` and the docs, gave the same figures and failed only because the pending row of startup no longer covered a miss. The switch column is simulated from its extracted layout in every bench, and every other block is schematic. A figure marked open misses its row or gives none at some corner, and `signoff/pending` holds its reason. The controller runs as a co-simulated model that draws no current, so every whole-circuit figure leaves out the controller's own supply current.
 
 | row | limit | tt | ss_cold | ff_hot | status |
 |---|---|---|---|---|---|
@@ -32,6 +32,8 @@ The figures below come from `.ci/run` on a fresh clone of commit e94bf25 beside 
 | ramp: V_X1 error 200 us after the ramp | 10% or less | 0.178% | no figure | 0.354% | open |
 | startup: top driver domain switching | 100 us or less | 43.8 us | 51.7 us | 49.2 us | met |
 | model_agree, logic_bench, logic_reset, flow_setup, flow_hold, flow_route | | | | | not built yet |
+
+Start-up is shown only for a battery ramp from 0 to 4.0 V in 50 us. A slow ramp fails: from a 1 ms ramp the ladder never starts and slice 4 sees more than 1.8 V.
 
 The project's own rows:
 
@@ -50,9 +52,9 @@ The project's own rows:
 | dead_time_low, flip_low: sagged ladder (V_X1 = 0.43 V) | 0 ns or more, no failed flip | | 5.73 ns, 0 | | met |
 | fsl: fast-switching resistance | 600 ohm or less | | 535 ohm | | met |
 | driver_energy: one column a period | 0.5 pJ or less | 1.457 pJ | | | open |
-| span: largest two-rung span at the best code | 1.8 V or less | 1.65 V | 1.53 V | 1.69 V | met |
+| span: largest two-rung span at the best code, settled | 1.8 V or less | 1.65 V | 1.53 V | 1.69 V | met |
 | drop_shift: drop at 3.1 V against 4.0 V | 20 mV or less | 622.5 mV | 45.6 mV | 264.3 mV | open |
-| device_v: largest voltage across a 1.8 V device | 1.8 V or less | 1.669 V | 1.213 V | 1.702 V | met |
+| device_v: largest voltage across a 1.8 V device, main run | 1.8 V or less | 1.669 V | 1.213 V | 1.702 V | met |
 | xgood_ratio_low, xgood_ratio_high | 0.55 to 0.75 | 0.647 | 0.622 | 0.657 | met |
 | bod_ramp_excess: divider tap over its DC share | 50 mV or less | 18.8 mV | 20.8 mV | 17.0 mV | met |
 
@@ -123,7 +125,7 @@ The project needs the sign-off command `signoff`, which is installed on the proj
 | mode controller | `rtl/pmu_ctrl.sv` | D0 |
 | top level | `ip/pmu.sp` | all |
 
-The ring is a current-starved ring with stage-count select on every code. A RUN-gated NAND stage holds CK low while RUN is low and launches one edge when it rises. The fast codes (8 to 15) run three or five stages with switched node capacitance, starved on both edges by a current of VREF across a 1150 um res_xhigh_po resistor, forced by a small amplifier on D0 and mirrored onto R0. The slow codes (0 to 7) run the same core starved by a chain of long devices gated at V_X1. The ring holds 150 MOSFETs, against 509 in the first cut's relaxation cores.
+The ring is a current-starved ring with stage-count select on every code. A RUN-gated NAND stage holds CK low while RUN is low and launches one edge when it rises. RUN low stops the ladder, and V_X1 then falls with the load and the blocks' own current. Once V_X1 is below the ring's lowest working supply, the rise of RUN does not restart the ladder (a RUN low of 10 us with the 10 uA load fails at tt, and one of 2 ms with no load fails at tt and ff_hot), so RUN must stay high while the ladder is in use. The fast codes (8 to 15) run three or five stages with switched node capacitance, starved on both edges by a current of VREF across a 1150 um res_xhigh_po resistor, forced by a small amplifier on D0 and mirrored onto R0. The slow codes (0 to 7) run the same core starved by a chain of long devices gated at V_X1. The ring holds 150 MOSFETs, against 509 in the first cut's relaxation cores.
 
 The column is drawn by `layout/column.py` as five slices stacked rung to rung on shared straps, each NMOS above the lowest rung in its slice's deep n-well tub, with the ac-coupling MIMs beside their latches. Every whole-circuit bench simulates the extracted column. A picture of the layout is in `doc/column_layout.png`.
 
