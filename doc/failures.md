@@ -137,7 +137,7 @@ The first cut's ring had relaxation cores for its fast codes. It was replaced by
 | In the CI run of e94bf25 the runaway bench's clock stopped at every corner: the 4.0 V run at tt settled near 0.486 V, and its second run, started 2 mV higher, gave no clock. | The start of the R0 fast ring at the active code is fragile, and the ideal 10 uA source then pulls V_X1 below ground, so drop_shift compares two collapsed runs. | Open (pending row drop_shift). |
 | The droop run at tt and 3.4 V gave no clock in the CI run of e94bf25, where the CI run of 553606f gave 0.526 V. | Not found. Since then the converter latches' pull-down keepers were widened and XGOOD's first output inverter got a regular-vt pull-up. | Open (pending row vx1_3v4). |
 | The standby bench at 3.1 V gave no CK edge in 616 ms at code 0 in the CI run of e94bf25, with RSTN pulsed. | Not analysed; without the pulse the same deck gave a stalling and bursting clock. | Open (pending row iq). |
-| In a whole-circuit case outside the project's benches, the 0 to 4.0 V battery ramp in 50 us at ss_cold put X6 - X4 at 1.905 V at 53 us and 1.96 V across devices of slice 4. The same ramp stayed below 1.8 V at tt and ff_hot. | The ring gave one edge at 26 us and none until 52 us, so the decoupling stack divided the ramp unevenly, and the starting ladder then pulled the lower rungs down while X6 held the battery. The ramp bench saves no node from which a span or a device voltage can be read, so it was not seen there. | Open (pending item startup_overstress). |
-| In cases outside the project's benches, a battery ramp of 1 ms never started the ladder at tt, ss_cold or ff_hot. V_X1 stayed at 0.20 to 0.32 V after one CK edge, LOAD_EN never rose and X6 - X4 reached 2.05 to 2.11 V. | A slow ramp is divided by the DC loads on the bottom rungs instead of the stack's capacitance, so V_X1 never reaches the ring's start. | Open. The README states that start-up is shown only for the 50 us ramp. |
-| In cases outside the project's benches, RUN held low stopped the ladder for good: 10 us with the 10 uA load at tt, and 2 ms with no load at tt and ff_hot. | The ring runs on V_X1 and stops below about 0.40 V at tt. With CK static nothing restores V_X1, and XGOOD removes only the load. | Open (pending items clock15_sag and review_runs). The README states that RUN must stay high while the ladder is in use. |
+| In a whole-circuit case outside the project's benches, the 0 to 4.0 V battery ramp in 50 us at ss_cold took X6 - X4 above 1.8 V just after the ramp, across devices of slice 4. The same case stayed below 1.8 V at tt and ff_hot. | The ring gave one edge early in the ramp and none until just after it, so the decoupling stack divided the ramp unevenly, and the starting ladder then pulled the lower rungs down while X6 held the battery. The ramp bench saves no node from which a span or a device voltage can be read, so it was not seen there. | Open (pending item startup_overstress). |
+| In cases outside the project's benches, a battery ramp of 1 ms never started the ladder at tt, ss_cold or ff_hot. CK gave one edge, V_X1 stayed far below its share, LOAD_EN never rose and X6 - X4 passed 1.8 V. | A slow ramp is divided by the DC loads on the bottom rungs instead of the stack's capacitance, so V_X1 never reaches the ring's start. | Open. The README states that start-up is shown only for the 50 us ramp. |
+| In cases outside the project's benches, RUN held low stopped the ladder for good: 10 us with the 10 uA load at tt, and 2 ms with no load at tt and ff_hot. | The ring runs on V_X1 and stops below its lowest working supply. With CK static nothing restores V_X1, and XGOOD removes only the load. | Open (pending items clock15_sag and review_runs). The README states that RUN must stay high while the ladder is in use. |
 | The whole-circuit figures leave out the controller's supply current on D0. | The controller runs as a d_cosim model, which draws no current. | Open. The README states it beside the results. |
